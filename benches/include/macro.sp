@@ -1,0 +1,44 @@
+* whole-macro fixture: supplies, reference mirror, control drivers, macro and loads
+* The deck supplies clk and the digital stimulus nodes srst, scal, spd and sc7 to sc0.
+
+.include ../../spice/lamcaldac.sp
+.include ../../spice/lamcaldac_analog.sp
+.include ../../spice/dac_core.sp
+.include ../../spice/output_stage.sp
+
+* KLU, and a charge floor of 1 pC in the truncation-error test, halve the time
+* points of these long transients. Settled outputs moved by under 1 uV and edges
+* by under 20 uV against the defaults (2 us of tran at tt).
+.option klu chgtol=1e-12
+
+* supplies, vccd shares vdda
+vdda vdda 0 {vdd}
+
+* reference current from a PMOS mirror on vdda, diode side on its own supply
+vrefsupply refsupply 0 {vdd}
+iref0 refdiode 0 16u
+xrefdiode refdiode refdiode refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefmirror iref refdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* controls, 1 ns edges, 1 kOhm source
+adrive [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0] [drst dcal dpd dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+rrst drst rst_n 1k
+rcal dcal cal_en 1k
+rpd dpd pd 1k
+rc7 dc7 code7 1k
+rc6 dc6 code6 1k
+rc5 dc5 code5 1k
+rc4 dc4 code4 1k
+rc3 dc3 code3 1k
+rc2 dc2 code2 1k
+rc1 dc1 code1 1k
+rc0 dc0 code0 1k
+
+* macro and its loads
+xdut vdda 0 vdda 0 iref clk rst_n pd cal_en code7 code6 code5 code4 code3 code2 code1 code0
++ voutp voutn pass_done lamcaldac
+cloadp voutp 0 10p
+cloadn voutn 0 10p
+cpass pass_done 0 5f
+

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# Control stimuli for the whole-macro benches
+#
+# Writes XSPICE d_source files with the columns rst_n, cal_en, pd and code[7:0].
+# Clock rising edges fall on whole multiples of the period; every control
+# changes a quarter period before a rising edge so the controller's setup holds.
+
+import sys
+from pathlib import Path
+
+PERIOD = 100e-9
+LEAD = 25e-9
+BOUNDARY_CODES = [16 * k for k in range(16)] + [255]
+
+
+class Stimulus:
+    def __init__(self):
+        self.events = [(0.0, {"rst_n": 0, "cal_en": 0, "pd": 0, "code": 0})]
+
+    def at(self, clock, **changes):
+        """Change controls just ahead of the given rising clock edge."""
+        self.events.append((clock * PERIOD - LEAD, changes))
+
+    def text(self):
+        state, lines = {}, ["* time rst_n cal_en pd code[7:0]"]
+        for time, changes in sorted(self.events, key=lambda event: event[0]):
+            state.update(changes)
+            bits = [state["rst_n"], state["cal_en"], state["pd"]] + [(state["code"] >> bit) & 1 for bit in range(7, -1, -1)]
+            lines.append(f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits))
+        return "\n".join(lines) + "\n"
+
+
+def calibrate():
+    # Reset, raw boundary codes during the start delay, one pass at mid-scale, calibrated codes
+    stimulus = Stimulus()
+    stimulus.at(3, rst_n=1, cal_en=1)
+    for index, code in enumerate(BOUNDARY_CODES):
+        stimulus.at(4 + 3 * index, code=code)
+    stimulus.at(55, code=128)
+    stimulus.at(460, cal_en=0)
+    for index, code in enumerate(BOUNDARY_CODES):
+        stimulus.at(464 + 3 * index, code=code)
+    return stimulus
+
+
+# Clocks at which the tran bench's events start; measure.py reads the same table
+TRAN = {
+    "mid_up": 14, "mid_down": 24, "full_up": 44, "full_down": 54,
+    "sequence": 96, "pd": 130, "wake": 170, "pd_stopped": 205,
+}
+SEQUENCE_CODES = [0] + [code for k in range(1, 16) for code in (16 * k - 1, 16 * k)] + [255]
+
+
+def tran():
+    # Mid-scale and full-scale steps in the start delay, boundary codes while a slot runs, then pd and wake
+    stimulus = Stimulus()
+    stimulus.at(3, rst_n=1, cal_en=1)
+    stimulus.at(4, code=127)
+    stimulus.at(TRAN["mid_up"], code=128)
+    stimulus.at(TRAN["mid_down"], code=127)
+    stimulus.at(34, code=0)
+    stimulus.at(TRAN["full_up"], code=255)
+    stimulus.at(TRAN["full_down"], code=0)
+    for index, code in enumerate(SEQUENCE_CODES):
+        stimulus.at(TRAN["sequence"] + index, code=code)
+    stimulus.at(TRAN["sequence"] + len(SEQUENCE_CODES), code=128)
+    stimulus.at(TRAN["pd"], pd=1)
+    stimulus.at(TRAN["wake"], pd=0)
+    stimulus.at(TRAN["pd_stopped"], pd=1)
+    return stimulus
+
+
+MISMATCH = {"zero": 4, "full": 14, "mid": 24}
+
+
+def mismatch():
+    # Static zero and full scale for the LSB, then mid-scale while slots 0 to 3 run
+    stimulus = Stimulus()
+    stimulus.at(3, rst_n=1, cal_en=1)
+    stimulus.at(MISMATCH["zero"], code=0)
+    stimulus.at(MISMATCH["full"], code=255)
+    stimulus.at(MISMATCH["mid"], code=128)
+    return stimulus
+
+
+STIMULI = {"calibrate": calibrate, "tran": tran, "mismatch": mismatch}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: stimulus.py OUTDIR", file=sys.stderr)
+        return 2
+    folder = Path(argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, make in STIMULI.items():
+        (folder / f"{name}.stim").write_text(make().text())
+        print(f"wrote {folder / name}.stim")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

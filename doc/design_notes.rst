@@ -1,0 +1,131 @@
+Design notes
+============
+
+Each design failure met while building lamcaldac is kept here with its cause
+and its fix. A limit that is still missed keeps a record of every attempt at it.
+Figures name the bench, corner and seed of the run that made them, and all of
+them come from schematics (no block is drawn yet).
+
+Current sources and steering
+----------------------------
+
+No model for a 24 um long NMOS
+   The 1 uA binary source was first one ``nfet_01v8`` of L = 24 um, which has
+   no model bin ("could not find a valid modelname"). The source is now two
+   devices of L = 12 um in series.
+
+Binary segment 3% heavy against the units
+   The first binary sizes (W = 3.2 um, L = 12 um) gave 15.5 uA in all against
+   16.1 uA for a unit at trim 2, so the 15-to-16 carries stood 0.4 LSB off the
+   endpoint line (``tran.convert_error_lsb`` = 0.41 LSB at tt, errors of +0.41
+   at code 15 falling to -0.41 at code 240). Long binary devices carry more
+   current per square than the L = 4 um units. The widths were set by a
+   DC simulation to a sixteenth of a unit at trim 1.5 (binary sum 14.93 uA
+   against 14.99 uA at tt, 14.78 against 14.93 at ss and 15.37 against 15.28
+   at ff). The segments still track over corners to only about 0.1 LSB, because
+   their lengths differ from the unit's.
+
+Narrow trim sources
+   NMOS narrower than about 2 um carry far less current per micron than the
+   8 um units (W = 2.048 um gave 3.44 uA where 4 uA was scaled), so ratioed
+   currents are built from equal devices. The two-step trim source is two
+   copies of the one-step source. The trim step still moves with the corner
+   against the unit (about 0.2 uA at ss and 0.3 uA at ff for 0.25 uA), which the
+   residue chain absorbs.
+
+Logic PMOS leakage in power-down
+   ``pfet_01v8`` at L = 0.15 um leaks about 0.28 nA per micron at tt. Every
+   logic PMOS in ``steer``, ``clock_buffer``, ``bias``, ``sar_frontend`` and
+   ``comparator`` is at L = 0.35 um, except the comparator latch's own devices,
+   which carry no current in power-down.
+
+Output stage
+------------
+
+Outputs latched at vssa at start-up
+   The input common mode follows the output through Rf, so a low output
+   collapsed the input tail and turned the common-mode loop positive. Clamp
+   devices on a 0.47 vdda tap take over the tail when the inputs fall, and the
+   top current was set to 5.5 units so the CMFB has range both ways.
+
+Outputs latched high at tt
+   The top PMOS sources lost about 10% to channel-length modulation against
+   their diode reference, leaving the folding nodes no current for the CMFB.
+   The references are now cascoded to copy the top sources' drain voltage.
+
+Power-down current of 36.6 uA at ff
+   The wide LVT output PMOS leaked into the output pull-downs. Standard-Vt
+   footer switches under the output NMOS (with a replica footer in the class-AB
+   bias loop), outputs and output gates pulled to vdda, and a standard-Vt
+   divider switch bring it to 0.068 uA (``ota_dev``, ff).
+
+Differential phase margin of 49 degrees
+   Plain Miller compensation left a right-half-plane zero near the output pole.
+   A 2.3 kOhm poly resistor in series with each Miller capacitor and a 3 kOhm
+   degeneration between the split input tails let Cc drop to 0.7 pF. The margin
+   is 64 to 68 degrees and full-scale settling fell from 67 to 45 ns
+   (``ota_dev``, ``loops``).
+
+Outputs latched low at ss
+   The LVT clamp needed too much gate voltage when cold. The clamp tap was
+   raised to 0.47 vdda and the top current cut from 6 to 5.5 units.
+
+Folding cascode in triode at ff
+   With a 64 um output PMOS the node above the folding cascode came within
+   0.1 V of the folding node. The output PMOS is 40.8 um now, which runs at ff,
+   but there the output common mode sits about 100 mV above vcm, the
+   transimpedance is 8% low and the static linearity error of the stage alone
+   is 0.24 LSB (``ota_dev``, ff). This is open.
+
+Measurement path
+----------------
+
+Comparator decisions stepped over
+   ngspice stepped over the latch regeneration in one 0.3 ns step and decided
+   code 39 with cal 12 mV above vref_sar. The block bench runs with
+   ``trtol=1``.
+
+Output latch state leaking into decisions
+   A NAND output latch put state-dependent load on the StrongARM outputs.
+   Identical inverters on both outputs now feed a NOR output latch.
+
+Preamplifier gain below 10 at ff
+   One resistor-loaded stage gave 13 at tt and less at ff. A second stage gives
+   32 to 60 over corners, with its outputs crossed to keep the polarity.
+
+Comparator loading the cal node
+   A W = 32 um input pair added 70 fF to cal. It is W = 16, L = 0.25 um now.
+
+vref_sar discharging in power-down
+   Half of the vref_sar decoupling tied to vdda drew 0.44 uA at tt. All of it
+   goes to vssa now, with the divider opened at the top.
+
+Controller and co-simulation
+----------------------------
+
+ngspice hung with a 78-bit output port
+   The Icarus shim of d_cosim keeps one 32-bit word a port. The wrapper has
+   five output ports of at most 16 bits, in the same order as one vector.
+
+Controller double-clocked in ngspice
+   An adc_bridge with in_low below in_high reports an unknown level mid-edge,
+   and Icarus counts 0 to x and x to 1 as two edges. Both thresholds are half
+   the supply.
+
+Bracketed nodes in XSPICE instances
+   ngspice reads ``code[7]`` in a digital node list as an array index. The
+   macro's code pins and its control nets are named without brackets.
+
+Bus ports in xschem netlists
+   xschem joins a bus port's bits with commas on the ``.subckt`` line, which
+   ngspice takes as one node. The build splits them after netlisting.
+
+Simulation time
+---------------
+
+A whole-macro transient takes about 32 ms a time point with about 1,050 time
+points per simulated microsecond at tt (2 us of the ``tran`` deck, one
+thread), and ngspice spends about 66 s expanding the kit's subcircuits before
+it starts. ``.option klu`` cut the transient part by about 12%. Raising
+``trtol`` to 10 changed nothing, ``method=gear`` added 30% more time points,
+and ``reltol=2e-3`` removed 17% of them.
