@@ -37,9 +37,9 @@ def calibrate():
     for index, code in enumerate(BOUNDARY_CODES):
         stimulus.at(4 + 3 * index, code=code)
     stimulus.at(55, code=128)
-    stimulus.at(460, cal_en=0)
+    stimulus.at(455, cal_en=0)
     for index, code in enumerate(BOUNDARY_CODES):
-        stimulus.at(464 + 3 * index, code=code)
+        stimulus.at(457 + 2 * index, code=code)
     return stimulus
 
 

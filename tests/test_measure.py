@@ -231,3 +231,14 @@ def test_sar_conversion_cut_short_fails():
 def test_sar_conversion_cut_by_the_end_of_the_record_is_dropped():
     time, strobe, cmp, fine = sar_record(37, length=20)
     assert measure.sar_conversions(time, strobe, cmp, fine, 0.9) == []
+
+
+def test_psrr_reads_the_response_at_1mhz(tmp_path):
+    (tmp_path / "rejection.txt").write_text(" 1.00000000e+06  5.00000000e-03\n")
+    assert measure.psrr(str(tmp_path))["diff_db"] == pytest.approx(46.0206, abs=1e-3)
+
+
+def test_psrr_without_a_response_fails(tmp_path):
+    (tmp_path / "rejection.txt").write_text("")
+    with pytest.raises(measure.MeasureError, match="no data"):
+        measure.psrr(str(tmp_path))

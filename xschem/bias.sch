@@ -11,33 +11,35 @@ C {devices/opin.sym} -400 160 0 0 {name=p4 lab=vbnc}
 C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=vssa}
 T {cascode mirror input, a unit copy at 16 uA} 0 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=Mswitch L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 lab=vbn}
-C {devices/lab_pin.sym} 20 -120 0 0 {name=l2 lab=iref}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l3 lab=pdb}
-C {devices/lab_pin.sym} 20 -150 0 0 {name=l4 lab=vssa}
-T {opens iref in power-down} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=Mcasc L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 20 0 0 {name=l5 lab=vbn}
-C {devices/lab_pin.sym} 20 80 0 0 {name=l6 lab=sb}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l7 lab=vbnc}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l8 lab=vssa}
+C {devices/lab_pin.sym} 20 20 0 0 {name=l1 lab=iref}
+C {devices/lab_pin.sym} 20 80 0 0 {name=l2 lab=sb}
+C {devices/lab_pin.sym} -20 50 0 0 {name=l3 lab=vbnc}
+C {devices/lab_pin.sym} 20 50 0 0 {name=l4 lab=vssa}
 T {unit cascode copy} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mdiode L=4 W=8.192 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l9 lab=sb}
-C {devices/lab_pin.sym} 20 280 0 0 {name=l10 lab=vssa}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l11 lab=vbn}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l12 lab=vssa}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l5 lab=sb}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l6 lab=vssa}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l7 lab=vbn}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l8 lab=vssa}
 T {16 uA in, 15.625 uA per unit} 60 240 0 0 0.2 0.2 {}
+T {The switch sits in the gate line, where it carries no current, because a series} 0 -340 0 0 0.2 0.2 {}
+T {switch in the 16 uA path ran out of gate drive at ss, 1.62 V, -40 C.} 0 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 50 0 0 {name=Mswitch L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 20 0 0 {name=l9 lab=iref}
+C {devices/lab_pin.sym} 320 80 0 0 {name=l10 lab=vbn}
+C {devices/lab_pin.sym} 280 50 0 0 {name=l11 lab=pdb}
+C {devices/lab_pin.sym} 320 50 0 0 {name=l12 lab=vssa}
+T {opens the mirror in power-down} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=Mpullup L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

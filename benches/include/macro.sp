@@ -6,10 +6,8 @@
 .include ../../spice/dac_core.sp
 .include ../../spice/output_stage.sp
 
-* KLU, and a charge floor of 1 pC in the truncation-error test, halve the time
-* points of these long transients. Settled outputs moved by under 1 uV and edges
-* by under 20 uV against the defaults (2 us of tran at tt).
-.option klu chgtol=1e-12
+* KLU takes about 12% off these long transients
+.option klu
 
 * supplies, vccd shares vdda
 vdda vdda 0 {vdd}
