@@ -24,7 +24,7 @@ end
 
 * average each boundary code over the last 90 ns of its three clocks before the
 * pass, and of its two clocks after it
-let levels = vector(34)
+shell rm -f levels.txt
 let index = 0
 while index < 34
   let start = (4 + 3 * index) * 100e-9 + 250e-9
@@ -33,10 +33,8 @@ while index < 34
   end
   let stop = start + 90e-9
   meas tran level avg vd from=$&start to=$&stop
-  let levels[index] = level
+  echo "$&index $&level" >> levels.txt
   let index = index + 1
 end
-set wr_singlescale
-wrdata levels.txt levels
 .endc
 .end

@@ -4,9 +4,10 @@ lamcaldac psrr: supply rejection at mid-scale
 .include ../spice/output_stage.sp
 .include include/code128.sp
 
-* ripple on vdda, reference diode on a quiet supply
+* ripple on vdda; the reference diode's own source carries the same ripple,
+* as it shares the supply, and is apart only for current accounting
 vdda vdda 0 dc {vdd} ac 1
-vrefsupply refsupply 0 {vdd}
+vrefsupply refsupply 0 dc {vdd} ac 1
 iref0 refdiode 0 16u
 xrefdiode refdiode refdiode refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefmirror iref refdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,6 +29,6 @@ cloadn voutn 0 10p
 run
 let response = mag(v(voutp) - v(voutn))
 meas ac response_1mhz find response at=1e6
-wrdata rejection.txt response_1mhz
+echo "1e6 $&response_1mhz" > rejection.txt
 .endc
 .end

@@ -33,6 +33,17 @@ Narrow trim sources
    against the unit (about 0.2 uA at ss and 0.3 uA at ff for 0.25 uA), which the
    residue chain absorbs.
 
+Bias starved at ss, 1.62 V, -40 C
+   The first bias opened iref with an NMOS switch in series with the 16 uA
+   input. Its source sat at vbn (0.82 V), so at ss, 1.62 V and -40 C it had
+   under 0.8 V of gate drive against a body-raised threshold, and the bench's
+   reference mirror ran out of headroom. The unit cells fell to about 7 uA, the
+   full-scale output to plus or minus 106 mV, and the supply current to
+   0.41 mA (``tran``, ss). The switch now sits in the gate line from the
+   mirror input to vbn, where it carries no current, and is a low-threshold
+   device. A DC run gives 15.86, 16.12 and 16.64 uA per unit at trim 2 at ss,
+   tt and ff.
+
 Logic PMOS leakage in power-down
    ``pfet_01v8`` at L = 0.15 um leaks about 0.28 nA per micron at tt. Every
    logic PMOS in ``steer``, ``clock_buffer``, ``bias``, ``sar_frontend`` and
@@ -76,6 +87,18 @@ Folding cascode in triode at ff
    but there the output common mode sits about 100 mV above vcm, the
    transimpedance is 8% low and the static linearity error of the stage alone
    is 0.24 LSB (``ota_dev``, ff). This is open.
+
+Supply rejection of 39 dB at ss from the bench's reference
+   ``psrr.diff_db`` was 39.1 dB at ss on seed 2 (46.5 to 62 dB elsewhere).
+   Moving the OTA, cm_source, bias or DAC core onto a quiet supply in turn
+   changed nothing, and a fourfold vcm decoupling cut the output common-mode
+   ripple tenfold without moving the differential figure. The cause was the
+   bench: its reference diode sat on a quiet source of its own, for current
+   accounting, while the mirror output sat on vdda, so the whole ripple appeared
+   as source-gate voltage and modulated iref by 76 uA/V. The diode's source now
+   carries the same ripple, as one shared supply would, and the figure is 68 to
+   75 dB at tt, 59.5 to 62.8 dB at ss and 64.9 to 69.5 dB at ff (``psrr``,
+   seeds 1 and 2).
 
 Measurement path
 ----------------
@@ -128,4 +151,9 @@ points per simulated microsecond at tt (2 us of the ``tran`` deck, one
 thread), and ngspice spends about 66 s expanding the kit's subcircuits before
 it starts. ``.option klu`` cut the transient part by about 12%. Raising
 ``trtol`` to 10 changed nothing, ``method=gear`` added 30% more time points,
-and ``reltol=2e-3`` removed 17% of them.
+and ``reltol=2e-3`` removed 17% of them. A charge floor of ``chgtol=1e-12``
+halved the time points and kept settled outputs within 1 uV, but it let the
+simulator step across the comparator's regeneration: ``mismatch.sar_error_fine``
+rose from 0.02 and 0.67 to 5.1 and 5.6 fine units at tt on seeds 1 and 2, and
+``chgtol=1e-13`` still gave 18.9 on seed 1. The whole-macro benches keep the
+default tolerances with KLU.
