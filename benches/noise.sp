@@ -24,6 +24,9 @@ xdut vdda 0 iref clk pd_a d15 d14 d13 d12 d11 d10
 cloadp voutp 0 10p
 cloadn voutn 0 10p
 
+* comparator output latch in its reset state
+.nodeset v(xdut.xcore.xcomparator.q)=0 v(xdut.xcore.xcomparator.qb)={vdd}
+
 .noise v(voutp,voutn) vdda dec 20 100 5Meg
 
 .control

@@ -100,6 +100,13 @@ Supply rejection of 39 dB at ss from the bench's reference
    75 dB at tt, 59.5 to 62.8 dB at ss and 64.9 to 69.5 dB at ff (``psrr``,
    seeds 1 and 2).
 
+Operating point of the small-signal decks at ss
+   At ss, 1.62 V, -40 C the DC operating point of ``psrr`` fails gmin and
+   source stepping, and ngspice converges only through its transient
+   fallback. A nodeset on the comparator's output latch did not change that.
+   The figures agree with the neighbouring corners (59.3 to 62.8 dB), but the
+   node that resists convergence is not found yet. This is open.
+
 Measurement path
 ----------------
 
@@ -157,3 +164,58 @@ simulator step across the comparator's regeneration: ``mismatch.sar_error_fine``
 rose from 0.02 and 0.67 to 5.1 and 5.6 fine units at tt on seeds 1 and 2, and
 ``chgtol=1e-13`` still gave 18.9 on seed 1. The whole-macro benches keep the
 default tolerances with KLU.
+
+CPU time of each bench
+----------------------
+
+Each figure is the time of one ngspice run (one thread) in a whole
+``signoff run`` on 8 cores, from its deck's start to its log's end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - tt
+     - ss
+     - ff
+   * - ``tran``
+     - 23.5 us transient
+     - 571 s
+     - 613 s
+     - 555 s
+   * - ``mismatch``, each seed
+     - 14.8 us transient
+     - 472 to 497 s
+     - 493 to 512 s
+     - 465 s
+   * - ``calibrate``, each seed
+     - 49.2 us transient
+     - 1,438 s
+     -
+     -
+   * - ``psrr``, each seed
+     - .ac
+     - 7 to 13 s
+     - 19 to 54 s
+     - 9 s
+   * - ``loops``
+     - .ac of two macro copies
+     - 30 s
+     - 21 s
+     - 23 s
+   * - ``noise``
+     - .noise
+     - 8 s
+     - 7 s
+     - 6 s
+
+Every run spends about a minute expanding the kit's subcircuits first. The
+``tran`` and ``mismatch`` runs exceed the 5-minute budget of an ordinary bench,
+because a whole-macro time point costs about 30 ms on about 1,500 transistors
+(980 of them in the 20 steer cells) and the controller's edges keep the time
+step near 1 ns. ``calibrate`` needs one reset, a 64-clock start delay and a
+whole pass of 16 slots of 24 clocks, so it cannot be shorter than about 45 us
+of simulated time. The sign-off run took 1,982 s (33 minutes) on 8 cores and the whole CI about
+35 minutes, over the 30 minutes aimed at, because signoff starts ``calibrate``
+after the shorter benches and ``calibrate`` alone takes 24 minutes.
