@@ -45,10 +45,11 @@ Bias starved at ss, 1.62 V, -40 C
    tt and ff.
 
 Logic PMOS leakage in power-down
-   ``pfet_01v8`` at L = 0.15 um leaks about 0.28 nA per micron at tt. Every
-   logic PMOS in ``steer``, ``clock_buffer``, ``bias``, ``sar_frontend`` and
-   ``comparator`` is at L = 0.35 um, except the comparator latch's own devices,
-   which carry no current in power-down.
+   ``pfet_01v8`` at L = 0.15 um leaks about 0.28 nA per micron at tt. The
+   logic PMOS of ``steer``, ``clock_buffer``, ``bias`` and ``sar_frontend`` are
+   at L = 0.35 um. Some PMOS of ``comparator``, ``cm_source`` and ``ota`` stay
+   at 0.15 um, and the whole analog power-down current with them is 0.12 uA
+   at ff, 85 C (``tran``), against the 2 uA limit.
 
 Output stage
 ------------
@@ -169,7 +170,8 @@ CPU time of each bench
 ----------------------
 
 Each figure is the time of one ngspice run (one thread) in a whole
-``signoff run`` on 8 cores, from its deck's start to its log's end.
+``signoff run`` on 8 cores, from its deck's start to its log's end, in the CI
+runs of commits c232a75 and 1d623c1. Where the two differ much, both are given.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +193,7 @@ Each figure is the time of one ngspice run (one thread) in a whole
      - 465 s
    * - ``calibrate``, each seed
      - 49.2 us transient
-     - 1,438 s
+     - 1,438 s, and 2,120 to 2,185 s when it ran beside the other benches
      -
      -
    * - ``psrr``, each seed
@@ -216,6 +218,7 @@ because a whole-macro time point costs about 30 ms on about 1,500 transistors
 (980 of them in the 20 steer cells) and the controller's edges keep the time
 step near 1 ns. ``calibrate`` needs one reset, a 64-clock start delay and a
 whole pass of 16 slots of 24 clocks, so it cannot be shorter than about 45 us
-of simulated time. The sign-off run took 1,982 s (33 minutes) on 8 cores and the whole CI about
-35 minutes, over the 30 minutes aimed at, because signoff starts ``calibrate``
-after the shorter benches and ``calibrate`` alone takes 24 minutes.
+of simulated time. The sign-off run took 1,982 s and 2,688 s (33 and 45 minutes) in two CI runs on
+8 cores, and the whole CI about 2 minutes more, over the 30 minutes aimed at,
+because ``calibrate`` alone takes 24 to 36 minutes depending on what runs beside
+it.
