@@ -136,7 +136,7 @@ def test_rejection_of_a_broken_path_fails():
 
 # Whole tran record from a first-order model of the macro
 
-def first_order_record(tau=10e-9, wake_tau=100e-9, dip=0.15):
+def first_order_record(tau=10e-9, wake_tau=100e-9, dip=0.15, slow=None):
     from stimulus import LEAD, PERIOD, SEQUENCE_CODES, TRAN
     events = [(measure.latch_edge(4), 127), (measure.latch_edge(TRAN["mid_up"]), 128),
               (measure.latch_edge(TRAN["mid_down"]), 127), (measure.latch_edge(34), 0),
@@ -147,11 +147,15 @@ def first_order_record(tau=10e-9, wake_tau=100e-9, dip=0.15):
     target = np.full_like(time, -0.255)
     for edge, code in events:
         target[time >= edge] = (2 * code - 255) * 1e-3
+    time_constant = np.full_like(time, tau)
+    if slow:
+        edge = measure.latch_edge(TRAN[slow])
+        time_constant[(time >= edge) & (time < edge + 1e-6)] = 2 * tau
     differential = np.empty_like(time)
     differential[0] = target[0]
     step = time[1] - time[0]
     for i in range(1, len(time)):
-        differential[i] = target[i] + (differential[i - 1] - target[i]) * math.exp(-step / tau)
+        differential[i] = target[i] + (differential[i - 1] - target[i]) * math.exp(-step / time_constant[i])
     common = np.full_like(time, 0.9)
     asleep = (time >= TRAN["pd"] * PERIOD) & (time < TRAN["wake"] * PERIOD - LEAD)
     common[asleep] = 1.8
@@ -185,6 +189,20 @@ def test_tran_of_a_slow_macro_doubles_its_settling(tmp_path):
     figures = measure.tran(str(tmp_path))
     assert figures["settle_full_ns"] == pytest.approx(20 * math.log(510), abs=1.0)
     assert figures["convert_error_lsb"] == pytest.approx(15 * math.exp(-95 / 20), rel=0.05)
+
+
+@pytest.mark.parametrize("slow", ["full_up", "full_down"])
+def test_tran_takes_the_slower_full_scale_step(tmp_path, slow):
+    np.savetxt(tmp_path / "wave.txt", first_order_record(slow=slow))
+    figures = measure.tran(str(tmp_path))
+    assert figures["settle_full_ns"] == pytest.approx(20 * math.log(510), abs=1.0)
+
+
+@pytest.mark.parametrize("slow", ["mid_up", "mid_down"])
+def test_tran_takes_the_slower_mid_scale_step(tmp_path, slow):
+    np.savetxt(tmp_path / "wave.txt", first_order_record(slow=slow))
+    figures = measure.tran(str(tmp_path))
+    assert figures["settle_mid_ns"] == pytest.approx(20 * math.log(2), abs=0.5)
 
 
 def test_tran_with_a_missing_column_fails(tmp_path):
