@@ -15,26 +15,8 @@ save voutp voutn pass_done
 run
 let vd = v(voutp) - v(voutn)
 
-* one pass must have ended before calibration is held at clock 455
-meas tran pass_end when v(pass_done)=0.9 rise=1
-if pass_end gt 45.45e-6
-  echo "error: the calibration pass had not ended when calibration was held"
-  quit 1
-end
-
-* average each boundary code over the last 90 ns of its three clocks before the
-* pass, and of its two clocks after it
-shell rm -f levels.txt
-let index = 0
-while index < 34
-  let start = (4 + 3 * index) * 100e-9 + 250e-9
-  if index >= 17
-    let start = (457 + 2 * (index - 17)) * 100e-9 + 160e-9
-  end
-  let stop = start + 90e-9
-  meas tran level avg vd from=$&start to=$&stop
-  echo "$&index $&level" >> levels.txt
-  let index = index + 1
-end
+* waveforms for measure.py, which holds the bench's clock table
+set wr_singlescale
+wrdata wave.txt vd v(pass_done)
 .endc
 .end

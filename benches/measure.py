@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from stimulus import LEAD, MISMATCH, PERIOD, SEQUENCE_CODES, TRAN
+from stimulus import CALIBRATE, LEAD, MISMATCH, PERIOD, SEQUENCE_CODES, TRAN
 
 LSB_DIFF = 2e-3
 FINE = 62.5e-9
@@ -240,14 +240,27 @@ def psrr(folder):
     return {"diff_db": rejection_db(1.0, float(columns[1][-1]))}
 
 
+def boundary_levels(time, differential, first, clocks):
+    """Each boundary code's level, averaged over the last 90 ns before the next code."""
+    levels = []
+    for index in range(len(BOUNDARY_CODES)):
+        stop = latch_edge(first + clocks * index) + clocks * PERIOD - 10e-9
+        if stop > time[-1]:
+            raise MeasureError(f"the record ends at {time[-1]:g} s, before boundary code {BOUNDARY_CODES[index]}")
+        levels.append(window_mean(time, differential, stop - 90e-9, stop))
+    return levels
+
+
 def calibrate(folder):
-    """Segment-boundary INL before and after the calibration pass."""
-    index, levels = read_columns(os.path.join(folder, "levels.txt"), 2)
-    count = len(BOUNDARY_CODES)
-    if len(levels) != 2 * count:
-        raise MeasureError(f"levels.txt holds {len(levels)} levels, expected {2 * count}")
-    raw, _ = endpoint_inl(BOUNDARY_CODES, levels[:count])
-    after, _ = endpoint_inl(BOUNDARY_CODES, levels[count:])
+    """Segment-boundary INL before and after one calibration pass."""
+    time, differential, pass_done = read_columns(os.path.join(folder, "wave.txt"), 3)
+    hold = CALIBRATE["hold"] * PERIOD - LEAD
+    ends = crossings(time, pass_done, 0.8)
+    if not ends or ends[0] > hold:
+        raise MeasureError("the calibration pass had not ended when calibration was held")
+    raw, _ = endpoint_inl(BOUNDARY_CODES, boundary_levels(time, differential, CALIBRATE["raw"], CALIBRATE["raw_clocks"]))
+    after, _ = endpoint_inl(BOUNDARY_CODES, boundary_levels(time, differential, CALIBRATE["calibrated"], CALIBRATE["calibrated_clocks"]))
+    print(f"pass ended at {ends[0] * 1e6:.3f} us")
     print(f"raw INL by boundary: {' '.join(f'{x:+.3f}' for x in raw)}")
     print(f"calibrated INL by boundary: {' '.join(f'{x:+.3f}' for x in after)}")
     return {"inl_raw_lsb": np.abs(raw).max(), "inl_lsb": np.abs(after).max()}

@@ -30,16 +30,20 @@ class Stimulus:
         return "\n".join(lines) + "\n"
 
 
+# Clocks of the calibrate bench; measure.py reads the same table
+CALIBRATE = {"raw": 4, "raw_clocks": 3, "hold": 455, "calibrated": 457, "calibrated_clocks": 2}
+
+
 def calibrate():
     # Reset, raw boundary codes during the start delay, one pass at mid-scale, calibrated codes
     stimulus = Stimulus()
     stimulus.at(3, rst_n=1, cal_en=1)
     for index, code in enumerate(BOUNDARY_CODES):
-        stimulus.at(4 + 3 * index, code=code)
-    stimulus.at(55, code=128)
-    stimulus.at(455, cal_en=0)
+        stimulus.at(CALIBRATE["raw"] + CALIBRATE["raw_clocks"] * index, code=code)
+    stimulus.at(CALIBRATE["raw"] + CALIBRATE["raw_clocks"] * len(BOUNDARY_CODES), code=128)
+    stimulus.at(CALIBRATE["hold"], cal_en=0)
     for index, code in enumerate(BOUNDARY_CODES):
-        stimulus.at(457 + 2 * index, code=code)
+        stimulus.at(CALIBRATE["calibrated"] + CALIBRATE["calibrated_clocks"] * index, code=code)
     return stimulus
 
 

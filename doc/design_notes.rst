@@ -19,15 +19,17 @@ Binary segment 3% heavy against the units
    16.1 uA for a unit at trim 2, so the 15-to-16 carries stood 0.4 LSB off the
    endpoint line (``tran.convert_error_lsb`` = 0.41 LSB at tt, errors of +0.41
    at code 15 falling to -0.41 at code 240). Long binary devices carry more
-   current per square than the L = 4 um units. The widths were set by a
-   DC simulation to a sixteenth of a unit at trim 1.5 (binary sum 14.93 uA
+   current per square than the L = 4 um units. The widths were set to a
+   sixteenth of a unit at trim 1.5 by a DC operating point of ``bias``,
+   ``unit_array`` and ``binary_array`` with the bench's reference mirror and
+   cell outputs held at 0.9 V, a deck that is not among the committed benches (binary sum 14.93 uA
    against 14.99 uA at tt, 14.78 against 14.93 at ss and 15.37 against 15.28
    at ff). The segments still track over corners to only about 0.1 LSB, because
    their lengths differ from the unit's.
 
 Narrow trim sources
    NMOS narrower than about 2 um carry far less current per micron than the
-   8 um units (W = 2.048 um gave 3.44 uA where 4 uA was scaled), so ratioed
+   8 um units (W = 2.048 um gave 3.44 uA where 4 uA was scaled, DC at tt), so ratioed
    currents are built from equal devices. The two-step trim source is two
    copies of the one-step source. The trim step still moves with the corner
    against the unit (about 0.2 uA at ss and 0.3 uA at ff for 0.25 uA), which the
@@ -41,7 +43,7 @@ Bias starved at ss, 1.62 V, -40 C
    full-scale output to plus or minus 106 mV, and the supply current to
    0.41 mA (``tran``, ss). The switch now sits in the gate line from the
    mirror input to vbn, where it carries no current, and is a low-threshold
-   device. A DC run gives 15.86, 16.12 and 16.64 uA per unit at trim 2 at ss,
+   device. The same DC deck gives 15.86, 16.12 and 16.64 uA per unit at trim 2 at ss,
    tt and ff.
 
 Logic PMOS leakage in power-down

@@ -19,9 +19,17 @@ def boundary_levels(bump_lsb, at=8, lsb=2e-3, offset=-0.255):
     return levels
 
 
-def write_levels(folder, values):
-    lines = [f"{index} {value:.9e}" for index, value in enumerate(values)]
-    (folder / "levels.txt").write_text("\n".join(lines) + "\n")
+def write_calibrate_record(folder, raw, calibrated, pass_end=45.1e-6, end=49.2e-6):
+    from stimulus import CALIBRATE, PERIOD
+    time = np.arange(0, end, 1e-9)
+    differential = np.zeros_like(time)
+    for first, clocks, levels in ((CALIBRATE["raw"], CALIBRATE["raw_clocks"], raw),
+                                  (CALIBRATE["calibrated"], CALIBRATE["calibrated_clocks"], calibrated)):
+        for index, level in enumerate(levels):
+            edge = measure.latch_edge(first + clocks * index)
+            differential[(time >= edge) & (time < edge + clocks * PERIOD)] = level
+    pass_done = np.where((time >= pass_end) & (time < pass_end + PERIOD), 1.8, 0.0)
+    np.savetxt(folder / "wave.txt", np.column_stack([time, differential, pass_done]))
 
 
 # INL against the endpoint line
@@ -66,26 +74,32 @@ def test_calibrate_picks_the_worst_boundary(tmp_path, first, second):
     raw[second] += 0.35 * 2e-3
     calibrated = boundary_levels(-0.2, at=second)
     calibrated[first] += 0.05 * 2e-3
-    write_levels(tmp_path, list(raw) + list(calibrated))
+    write_calibrate_record(tmp_path, raw, calibrated)
     figures = measure.calibrate(str(tmp_path))
     assert figures["inl_raw_lsb"] == pytest.approx(0.35, abs=2e-3)
     assert figures["inl_lsb"] == pytest.approx(0.2, abs=2e-3)
 
 
-def test_calibrate_without_levels_fails(tmp_path):
+def test_calibrate_without_a_record_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.calibrate(str(tmp_path))
 
 
 def test_calibrate_with_a_garbled_line_fails(tmp_path):
-    (tmp_path / "levels.txt").write_text("0 1.0\n1 nope\n")
+    (tmp_path / "wave.txt").write_text("0 1.0 0\n1e-9 nope 0\n")
     with pytest.raises(measure.MeasureError, match="not a number"):
         measure.calibrate(str(tmp_path))
 
 
-def test_calibrate_with_too_few_levels_fails(tmp_path):
-    write_levels(tmp_path, boundary_levels(0.0))
-    with pytest.raises(measure.MeasureError, match="expected 34"):
+def test_calibrate_without_a_finished_pass_fails(tmp_path):
+    write_calibrate_record(tmp_path, boundary_levels(0.0), boundary_levels(0.0), pass_end=46e-6)
+    with pytest.raises(measure.MeasureError, match="pass"):
+        measure.calibrate(str(tmp_path))
+
+
+def test_calibrate_of_a_short_record_fails(tmp_path):
+    write_calibrate_record(tmp_path, boundary_levels(0.0), boundary_levels(0.0), end=48e-6)
+    with pytest.raises(measure.MeasureError, match="record ends"):
         measure.calibrate(str(tmp_path))
 
 
