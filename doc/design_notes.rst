@@ -173,7 +173,7 @@ CPU time of each bench
 
 Each figure is the time of one ngspice run (one thread) in a whole
 ``signoff run`` on 8 cores, from its deck's start to its log's end, in the CI
-runs of commits c232a75 and 1d623c1. Where the two differ much, both are given.
+runs of commits c232a75, 1d623c1 and 2662208. Where they differ much, the range is given.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ runs of commits c232a75 and 1d623c1. Where the two differ much, both are given.
      - 465 s
    * - ``calibrate``, each seed
      - 49.2 us transient
-     - 1,438 s, and 2,120 to 2,185 s when it ran beside the other benches
+     - 1,438 s, and 1,932 to 2,185 s when it ran beside the other benches
      -
      -
    * - ``psrr``, each seed
@@ -220,7 +220,7 @@ because a whole-macro time point costs about 30 ms on about 1,500 transistors
 (980 of them in the 20 steer cells) and the controller's edges keep the time
 step near 1 ns. ``calibrate`` needs one reset, a 64-clock start delay and a
 whole pass of 16 slots of 24 clocks, so it cannot be shorter than about 45 us
-of simulated time. The sign-off run took 1,982 s and 2,688 s (33 and 45 minutes) in two CI runs on
-8 cores, and the whole CI about 2 minutes more, over the 30 minutes aimed at,
-because ``calibrate`` alone takes 24 to 36 minutes depending on what runs beside
-it.
+of simulated time. The sign-off run took 1,982 s, 2,688 s and 2,769 s (33 to 46 minutes) in three
+CI runs on 8 cores, and the whole CI about 2 minutes more, over the 30 minutes
+aimed at, because ``calibrate`` alone takes 24 to 36 minutes depending on what
+runs beside it.

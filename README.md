@@ -32,25 +32,25 @@ lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for
 
 ## Results
 
-Every row of the specification's locked limits, and the project's own row for power-down with the clock stopped, as measured by a whole `bash .ci/run` on a clean clone of commit 1d623c1 (its `signoff run` ended SIGNOFF OPEN). The worst value over the corners and seeds listed is shown. Source says whether the figure comes from the schematic, the extracted layout or the model; no block is drawn yet, so every transistor figure is from schematics. A row that is not met or not built stands in `signoff/pending`.
+Every row of the specification's locked limits, and the project's own row for power-down with the clock stopped, as measured by a whole `bash .ci/run` on a clean clone of commit 2662208 (its `signoff run` ended SIGNOFF OPEN). The worst value over the corners and seeds listed is shown. Source says whether the figure comes from the schematic, the extracted layout or the model; no block is drawn yet, so every transistor figure is from schematics. A row that is not met or not built stands in `signoff/pending`.
 
 | Row | Figure | Limit | Measured (worst) | Corners, seeds | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 14.84 ns at tt_025C_1v80 | ff, ss, tt | schematic | CI run of commit 1d623c1, bench tran | met |
-| settle_full | `tran.settle_full_ns` | at most 80 ns | 50 ns at ss_n40C_1v62 | ff, ss, tt | schematic | CI run of commit 1d623c1, bench tran | met |
-| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2888 LSB at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 1d623c1, bench tran | met |
-| active_current | `tran.active_ma` | at most 1.8 mA | 1.087 mA at tt_025C_1v80 | tt | schematic | CI run of commit 1d623c1, bench tran | met |
-| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.1221 uA at ff_085C_1v98 | ff | schematic | CI run of commit 1d623c1, bench tran | met |
-| wake | `tran.wake_us` | at most 2 us | 1.328 us at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 1d623c1, bench tran | met |
-| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits at tt_025C_1v80 | ff, ss, tt | schematic | CI run of commit 1d623c1, bench tran | met |
-| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.6858 LSB/16 at ss_n40C_1v62 sample 2 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 1d623c1, bench mismatch | met |
-| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.1037 LSB at ss_n40C_1v62 sample 1 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 1d623c1, bench mismatch | met |
-| supply_rejection | `psrr.diff_db` | at least 40 dB | 59.29 dB at ss_n40C_1v62 sample 2 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 1d623c1, bench psrr | met |
-| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 66.49 deg at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 1d623c1, bench loops | met |
-| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 76.87 deg at ss_n40C_1v62 | ff, ss, tt | schematic | CI run of commit 1d623c1, bench loops | met |
-| output_noise | `noise.output_uv` | printed (stretch) | 71 uV at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 1d623c1, bench noise | printed |
-| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.2135 LSB at tt_025C_1v80 sample 2 | tt; seeds 1, 2 | schematic | CI run of commit 1d623c1, bench calibrate | met |
-| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.1784 LSB at tt_025C_1v80 sample 2 | tt; seeds 1, 2 | schematic | CI run of commit 1d623c1, bench calibrate | printed |
+| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 14.84 ns at tt_025C_1v80 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
+| settle_full | `tran.settle_full_ns` | at most 80 ns | 50 ns at ss_n40C_1v62 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
+| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2888 LSB at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
+| active_current | `tran.active_ma` | at most 1.8 mA | 1.087 mA at tt_025C_1v80 | tt | schematic | CI run of commit 2662208, bench tran | met |
+| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.1221 uA at ff_085C_1v98 | ff | schematic | CI run of commit 2662208, bench tran | met |
+| wake | `tran.wake_us` | at most 2 us | 1.328 us at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
+| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits at tt_025C_1v80 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
+| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.6858 LSB/16 at ss_n40C_1v62 sample 2 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench mismatch | met |
+| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.1037 LSB at ss_n40C_1v62 sample 1 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench mismatch | met |
+| supply_rejection | `psrr.diff_db` | at least 40 dB | 59.29 dB at ss_n40C_1v62 sample 2 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench psrr | met |
+| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 66.49 deg at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 2662208, bench loops | met |
+| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 76.87 deg at ss_n40C_1v62 | ff, ss, tt | schematic | CI run of commit 2662208, bench loops | met |
+| output_noise | `noise.output_uv` | printed (stretch) | 71 uV at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 2662208, bench noise | printed |
+| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.2139 LSB at tt_025C_1v80 sample 2 | tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench calibrate | met |
+| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.1786 LSB at tt_025C_1v80 sample 2 | tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench calibrate | printed |
 | model_inl | `model.inl_lsb` | at most 0.5 LSB | none | | | | pending: the model is not built yet |
 | model_dnl | `model.dnl_lsb` | at most 0.5 LSB | none | | | | pending: the model is not built yet |
 | model_inl_raw | `model.inl_raw_lsb` | printed (stretch) | none | | | | pending: the model is not built yet |
@@ -63,7 +63,7 @@ Every row of the specification's locked limits, and the project's own row for po
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | none | | | | pending: the OpenROAD flow of the controller is not built yet |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | none | | | | pending: the OpenROAD flow of the controller is not built yet |
 | flow_violations | `flow.violations` | at most 0 violations | none | | | | pending: the OpenROAD flow of the controller is not built yet |
-| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.1256 uA at ff_085C_1v98 | ff | schematic | CI run of commit 1d623c1, bench tran | met |
+| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.1256 uA at ff_085C_1v98 | ff | schematic | CI run of commit 2662208, bench tran | met |
 
 The whole-macro figures come from transients of the transistor-level macro with its controller co-simulated in Icarus. `mismatch.swap_lsb` is taken when the spare first stands in for unit 1, the only swap that happens before any trim is written, so it covers one unit a seed. `noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, since ngspice has no periodic noise analysis and its devices are silent in a transient. The calibration's behavioural model, the agree bench, the controller's bench against the model's vectors and its reset test, the controller's OpenROAD flow, the layout of the unit array and the planted faults are not built yet, and stand in `signoff/pending`.
 
