@@ -17,7 +17,7 @@ COSIM := build/cosim/lamcaldac_cosim.vvp
 all: build
 	signoff sim $(CONFIG) tran --corner tt_025C_1v80
 
-build: netlists cosim stimuli
+build: netlists cosim stimuli layout
 
 netlists: $(NETLISTS)
 
@@ -45,13 +45,36 @@ stimuli:
 	@mkdir -p build/stimuli
 	$(PYTHON) benches/stimulus.py build/stimuli
 
-# Run the controller bench; a failing case fails the build unless it is a listed miss
+.PHONY: layout
+layout: build/layout/unit_array.gds
+
+# Draw the unit array in Magic and keep only a layout that its own DRC passed
+build/layout/unit_array.gds: layout/unit_array.tcl
+	@command -v magic >/dev/null || { echo "error: magic not found"; exit 1; }
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "drawing unit_array"
+	@LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >build/layout/unit_array.log 2>&1 || true
+	@grep -E '^(unit centroids|  unit [0-9]+:|drawing|magic drc errors|wrote)' build/layout/unit_array.log || true
+	@grep -q '^magic drc errors: 0$$' build/layout/unit_array.log && test -s $@ \
+	  || { echo "error: the unit array was not drawn cleanly, see build/layout/unit_array.log"; rm -f $@; exit 1; }
+
+# Run the controller bench and fail on its watchdog, an error from vvp, a
+# missing summary or a failing case that is not a listed miss
 logic: build/tb/ctrl_tb.vvp
-	vvp -n build/tb/ctrl_tb.vvp | tee build/tb/ctrl_tb.log || true
-	@grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' build/tb/ctrl_tb.log || { echo "error: the controller bench did not finish"; exit 1; }
-	@sed -n 's/^  FAIL at [0-9.]*[a-z]*: //p' build/tb/ctrl_tb.log | sort -u > build/tb/ctrl_misses.txt
-	@if comm -23 build/tb/ctrl_misses.txt <(grep -v "^#" tests/cases/ctrl_known_misses.txt | sort -u) | grep .; then \
+	@echo "running the controller bench"
+	@set -o pipefail; vvp -n build/tb/ctrl_tb.vvp | tee build/tb/ctrl_tb.log; echo $$? > build/tb/ctrl_tb.status
+	@! grep -q 'stopped by its watchdog' build/tb/ctrl_tb.log || { echo "error: the controller bench was stopped by its watchdog"; exit 1; }
+	@status=$$(cat build/tb/ctrl_tb.status); test "$$status" = 0 || { echo "error: vvp exited with status $$status"; exit 1; }
+	@grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' build/tb/ctrl_tb.log || { echo "error: the controller bench printed no summary line"; exit 1; }
+	@failed=$$(sed -nE 's/^[0-9]+ passed, ([0-9]+) failed$$/\1/p' build/tb/ctrl_tb.log | tail -n 1); \
+	  described=$$(grep -cE '^ *FAIL at ' build/tb/ctrl_tb.log); \
+	  test "$$failed" = "$$described" || { echo "error: the controller bench counted $$failed failures and described $$described"; exit 1; }
+	@sed -nE 's/^ *FAIL at [^:]*: //p' build/tb/ctrl_tb.log | LC_ALL=C sort -u > build/tb/ctrl_misses.txt
+	@grep -Ev '^(#|$$)' tests/cases/ctrl_known_misses.txt | LC_ALL=C sort -u > build/tb/ctrl_listed.txt
+	@if LC_ALL=C comm -23 build/tb/ctrl_misses.txt build/tb/ctrl_listed.txt | grep .; then \
 	  echo "error: the controller bench failed the cases above, which are not listed misses"; exit 1; fi
+	@echo "controller bench finished with $$(wc -l < build/tb/ctrl_misses.txt) listed misses"
 
 # Compile the controller's self-checking bench
 build/tb/ctrl_tb.vvp: tb/ctrl_tb.sv $(RTL)
@@ -67,9 +90,11 @@ sim: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/unit_array.toml
 
 # Everything that CI runs
 test: build pytest logic
+	signoff run signoff/unit_array.toml
 	signoff run $(CONFIG)
 	@echo "pending items:"; cat signoff/pending
 

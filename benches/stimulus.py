@@ -30,41 +30,48 @@ class Stimulus:
         return "\n".join(lines) + "\n"
 
 
+# SAR timing of the controller: two clocks a bit, 18-clock slots
+BIT_CLOCKS = 2
+SLOT_CLOCKS = 18
+
 # Clocks of the calibrate bench; measure.py reads the same table
-CALIBRATE = {"raw": 4, "raw_clocks": 3, "hold": 455, "calibrated": 457, "calibrated_clocks": 2}
+CALIBRATE = {"raw": 26, "raw_clocks": 2, "enable": 60, "hold": 352, "calibrated": 354, "calibrated_clocks": 2}
 
 
 def calibrate():
-    # Reset, raw boundary codes during the start delay, one pass at mid-scale, calibrated codes
+    # Reset with calibration off, raw boundary codes once awake, one pass at mid-scale, calibrated codes
     stimulus = Stimulus()
-    stimulus.at(3, rst_n=1, cal_en=1)
+    stimulus.at(3, rst_n=1)
     for index, code in enumerate(BOUNDARY_CODES):
         stimulus.at(CALIBRATE["raw"] + CALIBRATE["raw_clocks"] * index, code=code)
-    stimulus.at(CALIBRATE["raw"] + CALIBRATE["raw_clocks"] * len(BOUNDARY_CODES), code=128)
+    stimulus.at(CALIBRATE["enable"], code=128, cal_en=1)
     stimulus.at(CALIBRATE["hold"], cal_en=0)
     for index, code in enumerate(BOUNDARY_CODES):
         stimulus.at(CALIBRATE["calibrated"] + CALIBRATE["calibrated_clocks"] * index, code=code)
     return stimulus
 
 
-# Clocks at which the tran bench's events start; measure.py reads the same table
+# Clocks at which the tran bench's events start; measure.py reads the same table.
+# The steps run with calibration off, so no swap falls in their windows, and
+# power-down comes after seven slots have written trims.
 TRAN = {
-    "mid_up": 14, "mid_down": 24, "full_up": 44, "full_down": 54,
-    "sequence": 96, "pd": 130, "wake": 170, "pd_stopped": 205,
+    "mid_up": 26, "mid_down": 34, "full_up": 50, "full_down": 58, "step_clocks": 8,
+    "enable": 66, "sequence": 100, "pd": 196, "wake": 222, "pd_stopped": 252, "end": 270,
 }
 SEQUENCE_CODES = [0] + [code for k in range(1, 16) for code in (16 * k - 1, 16 * k)] + [255]
 
 
 def tran():
-    # Mid-scale and full-scale steps in the start delay, boundary codes while a slot runs, then pd and wake
+    # Steps with calibration off, boundary codes while slots run, then pd, wake and pd with the clock stopped
     stimulus = Stimulus()
-    stimulus.at(3, rst_n=1, cal_en=1)
+    stimulus.at(3, rst_n=1)
     stimulus.at(4, code=127)
     stimulus.at(TRAN["mid_up"], code=128)
     stimulus.at(TRAN["mid_down"], code=127)
-    stimulus.at(34, code=0)
+    stimulus.at(TRAN["mid_down"] + TRAN["step_clocks"], code=0)
     stimulus.at(TRAN["full_up"], code=255)
     stimulus.at(TRAN["full_down"], code=0)
+    stimulus.at(TRAN["enable"], cal_en=1)
     for index, code in enumerate(SEQUENCE_CODES):
         stimulus.at(TRAN["sequence"] + index, code=code)
     stimulus.at(TRAN["sequence"] + len(SEQUENCE_CODES), code=128)
@@ -74,20 +81,31 @@ def tran():
     return stimulus
 
 
-MISMATCH = {"zero": 4, "full": 14, "mid": 24}
+MISMATCH = {"zero": 26, "full": 36, "mid": 50, "end": 124}
 
 
 def mismatch():
-    # Static zero and full scale for the LSB, then mid-scale while slots 0 to 3 run
+    # Static zero and full scale for the LSB and the element currents, then mid-scale while slots 0 to 3 run
     stimulus = Stimulus()
-    stimulus.at(3, rst_n=1, cal_en=1)
+    stimulus.at(3, rst_n=1)
     stimulus.at(MISMATCH["zero"], code=0)
     stimulus.at(MISMATCH["full"], code=255)
-    stimulus.at(MISMATCH["mid"], code=128)
+    stimulus.at(MISMATCH["mid"], code=128, cal_en=1)
     return stimulus
 
 
-STIMULI = {"calibrate": calibrate, "tran": tran, "mismatch": mismatch}
+# Start-up: the supply ramps over the first 100 clocks with reset held, then reset is released
+STARTUP = {"release": 100, "end": 140}
+
+
+def startup():
+    stimulus = Stimulus()
+    stimulus.at(1, code=128)
+    stimulus.at(STARTUP["release"], rst_n=1)
+    return stimulus
+
+
+STIMULI = {"calibrate": calibrate, "tran": tran, "mismatch": mismatch, "startup": startup}
 
 
 def main(argv):

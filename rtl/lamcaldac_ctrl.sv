@@ -28,11 +28,11 @@ module lamcaldac_ctrl (
     localparam int REF_MAX      = 255;
 
     // Slot timing in clocks
-    localparam int LAST_PHASE   = 23;
-    localparam int DECIDE_PHASE = 22;
-    localparam int FIRST_BIT    = 4;
-    localparam int LAST_STROBE  = 21;
-    localparam logic [5:0] START_COUNT = 6'd63;
+    localparam int FIRST_TRIAL  = 4;
+    localparam int FIRST_STROBE = 6;
+    localparam int LAST_STROBE  = 16;
+    localparam int LAST_PHASE   = 17;
+    localparam logic [4:0] START_COUNT = 5'd31;
 
     typedef logic signed [11:0] value_t;
 
@@ -44,17 +44,20 @@ module lamcaldac_ctrl (
         else        {rst_sync, rst_meta} <= {rst_meta, 1'b1};
 
     // Power-down synchroniser and pd_a
+    // Reset fills the chain as if pd were high, so pd_a is asserted from the
+    // moment rst_n falls, with or without a clock, and falls through the whole
+    // chain after release exactly as after a wake.
     logic pd_meta, pd_sync, pd_aborted;
 
     always_ff @(posedge clk or negedge rst_sync)
-        if (!rst_sync) {pd_a, pd_aborted, pd_sync, pd_meta} <= 4'b0000;
+        if (!rst_sync) {pd_a, pd_aborted, pd_sync, pd_meta} <= 4'b1111;
         else           {pd_a, pd_aborted, pd_sync, pd_meta} <= {pd_aborted, pd_sync, pd_meta, pd};
 
     // Calibration state
     logic             running;
     logic [3:0]       slot;
     logic [4:0]       phase;
-    logic [5:0]       delay;
+    logic [4:0]       delay;
     logic [5:0]       sar_code;
     logic [15:1][1:0] trim;
     logic [15:1][9:0] unit_error;
@@ -67,8 +70,7 @@ module lamcaldac_ctrl (
     logic             running_next;
     logic [3:0]       slot_next;
     logic [4:0]       phase_next;
-    logic [5:0]       delay_next;
-    logic [5:0]       sar_next;
+    logic [4:0]       delay_next;
     logic [15:1][1:0] trim_next;
     logic [15:1][9:0] unit_error_next;
     logic [9:0]       spare_error_next;
@@ -122,7 +124,6 @@ module lamcaldac_ctrl (
         slot_next        = slot;
         phase_next       = phase;
         delay_next       = delay;
-        sar_next         = sar_code;
         trim_next        = trim;
         unit_error_next  = unit_error;
         spare_error_next = spare_error;
@@ -153,23 +154,17 @@ module lamcaldac_ctrl (
             running_next = 1'b0;
             slot_next    = 0;
             phase_next   = 0;
-            sar_next     = 0;
         end else if (!running) begin
             if (delay == START_COUNT && !pd_a) begin
                 running_next = 1'b1;
                 slot_next    = 0;
                 phase_next   = 0;
-                sar_next     = 0;
             end
         end else begin
             phase_next = phase + 1;
 
-            // Sample the comparator as the strobe ends
-            if (phase >= FIRST_BIT + 2 && phase <= LAST_STROBE && (phase - FIRST_BIT - 2) % 3 == 0)
-                sar_next[5 - (phase - FIRST_BIT - 2) / 3] = cmp;
-
-            // Write the slot two clocks after its last strobe
-            if (phase == DECIDE_PHASE) begin
+            // Write the slot two clocks after its last strobe, then swap
+            if (phase == LAST_PHASE) begin
                 if (slot == 0) begin
                     // Only the first spare measurement after reset sets REF
                     if (ref_pending) begin
@@ -191,14 +186,10 @@ module lamcaldac_ctrl (
                         done_next      = 1'b1;
                     end
                 end
-            end
 
-            // Swap to the next slot
-            if (phase == LAST_PHASE) begin
                 phase_next = 0;
                 slot_next  = slot + 1;
-                sar_next   = 0;
-                spare_trim_next = (slot_next == 0) ? 2'd2 : stand_in(unit_error[slot_next], spare_error);
+                spare_trim_next = (slot_next == 0) ? 2'd2 : stand_in(unit_error_next[slot_next], spare_error_next);
             end
         end
     end
@@ -206,10 +197,7 @@ module lamcaldac_ctrl (
     // Cell controls and SAR outputs for the state being entered
     logic [15:0] therm;
     logic        swapped;
-    logic [4:0]  bit_phase;
-    logic [2:0]  bit_index;
-    logic [1:0]  bit_step;
-    logic        in_bits;
+    logic        integrate_next, strobe_next;
 
     logic [15:1] unit_t1, unit_t2;
 
@@ -217,17 +205,26 @@ module lamcaldac_ctrl (
 
     for (genvar k = 1; k <= 15; k++) begin : g_unit
         assign therm[k]   = (code[7:4] >= 4'(k));
-        assign unit_t1[k] = trim[k][0];
-        assign unit_t2[k] = trim[k][1];
+        assign unit_t1[k] = trim_next[k][0];
+        assign unit_t2[k] = trim_next[k][1];
     end
 
     always_comb begin
-        swapped   = running_next && slot_next != 0;
-        in_bits   = running_next && phase_next >= FIRST_BIT && phase_next <= LAST_STROBE;
-        bit_phase = phase_next - 5'(FIRST_BIT);
-        bit_index = 3'(bit_phase / 3);
-        bit_step  = 2'(bit_phase % 3);
+        swapped        = running_next && slot_next != 0;
+        integrate_next = running_next && phase_next > FIRST_TRIAL && phase_next < LAST_STROBE && phase_next % 2 == 1;
+        strobe_next    = running_next && phase_next >= FIRST_STROBE && phase_next <= LAST_STROBE && phase_next % 2 == 0;
     end
+
+    // A SAR bit takes two clocks. The cal node is reset from a falling edge to
+    // the next rising edge, integrates for one whole clock and is strobed at
+    // the rising edge after that, and cmp is read at the next falling edge, so
+    // the strobe stays clear of the steer cells, which switch at falling edges.
+    // Only one input of each gate below changes at any edge, which keeps
+    // sar_rst and strobe free of glitches.
+    logic sar_hold, sar_integrate, strobe_rise, strobe_fall;
+
+    assign strobe  = strobe_rise & ~strobe_fall;
+    assign sar_rst = sar_hold | (strobe_fall & ~sar_integrate);
 
     always_ff @(posedge clk or negedge rst_sync)
         if (!rst_sync) begin
@@ -235,7 +232,6 @@ module lamcaldac_ctrl (
             slot        <= 0;
             phase       <= 0;
             delay       <= 0;
-            sar_code    <= 0;
             trim        <= {15{2'd2}};
             unit_error  <= 0;
             spare_error <= 0;
@@ -244,21 +240,20 @@ module lamcaldac_ctrl (
             reference   <= 8'(REF_RESET);
             ref_pending <= 1'b1;
 
-            d         <= 0;
-            w         <= 16'h0001;
-            t1        <= 0;
-            t2        <= 16'hffff;
-            b         <= 0;
-            fine      <= 0;
-            sar_rst   <= 1'b1;
-            strobe    <= 1'b0;
-            pass_done <= 1'b0;
+            d             <= 0;
+            w             <= 16'h0001;
+            t1            <= 0;
+            t2            <= 16'hffff;
+            b             <= 0;
+            sar_hold      <= 1'b1;
+            sar_integrate <= 1'b0;
+            strobe_rise   <= 1'b0;
+            pass_done     <= 1'b0;
         end else begin
             running     <= running_next;
             slot        <= slot_next;
             phase       <= phase_next;
             delay       <= delay_next;
-            sar_code    <= sar_next;
             trim        <= trim_next;
             unit_error  <= unit_error_next;
             spare_error <= spare_error_next;
@@ -273,16 +268,48 @@ module lamcaldac_ctrl (
             w       <= swapped ? 16'(1) << slot_next : 16'h0001;
             b       <= code[3:0];
 
-            // Units show a written trim one clock later, which is the swap edge
+            // Trims are written at the swap edge, so units show them at once
             t1[15:1] <= unit_t1;
             t2[15:1] <= unit_t2;
             t1[0] <= swapped ? spare_trim_next[0] : 1'b0;
             t2[0] <= swapped ? spare_trim_next[1] : 1'b1;
 
-            fine      <= in_bits ? (sar_next | (6'b100000 >> bit_index)) : 6'd0;
-            sar_rst   <= !(in_bits && bit_step != 0);
-            strobe    <= in_bits && bit_step == 2;
-            pass_done <= done_next;
+            sar_hold      <= !(integrate_next || strobe_next);
+            sar_integrate <= integrate_next;
+            strobe_rise   <= strobe_next;
+            pass_done     <= done_next;
+        end
+
+    // Comparator decision and next trial at the falling edge
+    logic [2:0] bit_index;
+    logic [5:0] trial, decided;
+
+    always_comb begin
+        bit_index = 3'((phase - 5'(FIRST_STROBE)) >> 1);
+        trial     = 6'b100000 >> bit_index;
+        decided   = cmp ? fine : fine & ~trial;
+    end
+
+    // Idle the fine DAC at the balance code, where it cancels the cell in the
+    // cal path, so that the held reset switch carries almost no current into
+    // vref_sar between conversions
+    localparam logic [5:0] FINE_IDLE = 6'(BALANCE);
+
+    always_ff @(negedge clk or negedge rst_sync)
+        if (!rst_sync) begin
+            strobe_fall <= 1'b0;
+            sar_code    <= 0;
+            fine        <= FINE_IDLE;
+        end else begin
+            strobe_fall <= strobe_rise;
+            if (!running) begin
+                fine <= FINE_IDLE;
+            end else if (phase == FIRST_TRIAL) begin
+                fine <= 6'b100000;
+            end else if (strobe_rise) begin
+                sar_code <= decided;
+                fine     <= (phase == LAST_STROBE) ? FINE_IDLE : decided | (trial >> 1);
+            end
         end
 
 endmodule

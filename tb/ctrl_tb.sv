@@ -5,6 +5,9 @@
 module ctrl_tb;
 
     localparam int PERIOD = 100;
+    localparam int LAST_PHASE = 17;
+    localparam int START_CLOCKS = 32;
+    localparam int WATCHDOG_CLOCKS = 40000;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
@@ -20,7 +23,10 @@ module ctrl_tb;
 
     lamcaldac_ctrl dut (.*);
 
-    always #(PERIOD / 2) clk = ~clk;
+    // Free-running clock that a test can stop low
+    bit clock_on = 1'b1;
+
+    always #(PERIOD / 2) clk = clock_on ? ~clk : 1'b0;
 
     // Change the code every clock, away from the edges
     int code_seed = 7;
@@ -73,7 +79,6 @@ module ctrl_tb;
     int  model_eps [1:15];
     int  model_residue, model_ref, model_spare_error;
     bit  model_pending;
-    int  shown_trim [1:15];
     int  write_count [0:15];
     int  stand_in_seen [1:15];
     int  expected_spare_trim;
@@ -109,7 +114,6 @@ module ctrl_tb;
         for (int k = 1; k <= 15; k++) begin
             model_trim[k] = 2;
             model_eps[k] = 0;
-            shown_trim[k] = 2;
         end
         model_residue = 0;
         model_ref = 160;
@@ -207,6 +211,8 @@ module ctrl_tb;
     bit monitor_on = 1'b0;
 
     bit live = 1'b0;
+    bit deciding = 1'b0;
+    int deciding_slot = 0;
 
     always @(posedge clk) begin
         code_seen <= code;
@@ -220,7 +226,19 @@ module ctrl_tb;
 
     always @(negedge clk) if (monitor_on && live) begin
         int k;
-        bit trims_shown;
+        bit written, trims_shown;
+
+        // The swap edge after a decision clock writes the slot unless it aborts
+        written = deciding && dut.running;
+        if (written) begin
+            model_slot(deciding_slot);
+            write_count[deciding_slot]++;
+            if (!state_matches_model()) begin
+                check(1'b0, $sformatf("slot %0d write differs from the model", deciding_slot));
+                show_state("after");
+            end else passed++;
+        end
+        if (pass_done !== (written && deciding_slot == 15)) check(1'b0, "pass_done misplaced");
 
         if ($countones(w) != 1) check(1'b0, $sformatf("w = %h has not exactly one cell in the cal path", w));
 
@@ -241,23 +259,38 @@ module ctrl_tb;
         if (b !== code_seen[3:0]) check(1'b0, "b wrong");
 
         trims_shown = 1'b1;
-        for (int j = 1; j <= 15; j++) trims_shown &= trim_of(j) == shown_trim[j];
+        for (int j = 1; j <= 15; j++) trims_shown &= trim_of(j) == model_trim[j];
         if (!trims_shown) check(1'b0, "unit trim outputs differ from the written trims");
 
-        if (strobe && sar_rst) check(1'b0, "strobe during SAR reset");
-        if (pass_done !== (dut.running && dut.phase == 23 && dut.slot == 15)) check(1'b0, "pass_done misplaced");
-
-        if (dut.running && dut.phase == 23) begin
-            model_slot(dut.slot);
-            write_count[dut.slot]++;
-            if (!state_matches_model()) begin
-                check(1'b0, $sformatf("slot %0d write differs from the model", dut.slot));
-                show_state("after");
-            end else passed++;
-        end
-
-        for (int j = 1; j <= 15; j++) shown_trim[j] = model_trim[j];
+        deciding = dut.running && dut.phase == LAST_PHASE;
+        deciding_slot = dut.slot;
         w_last = w;
+    end
+
+    // Check that fine moves only in reset and settles for half a clock before
+    // one whole clock of integration
+    realtime fine_moved = 0.0, reset_released = 0.0, strobe_rose = 0.0;
+
+    always @(fine) if (monitor_on && live) begin
+        fine_moved = $realtime;
+        #1 if (sar_rst !== 1'b1) check(1'b0, "fine changed while the cal node integrated");
+    end
+
+    always @(negedge sar_rst) if (monitor_on && live) begin
+        reset_released = $realtime;
+        if (reset_released - fine_moved < PERIOD / 2)
+            check(1'b0, $sformatf("fine settled for %0.1f ns before integration", reset_released - fine_moved));
+    end
+
+    always @(posedge strobe) if (monitor_on && live) begin
+        strobe_rose = $realtime;
+        if (sar_rst !== 1'b0 || strobe_rose - reset_released != PERIOD)
+            check(1'b0, $sformatf("strobe after %0.1f ns of integration", strobe_rose - reset_released));
+    end
+
+    always @(negedge strobe) if (monitor_on && live) begin
+        if ($realtime - strobe_rose != PERIOD / 2)
+            check(1'b0, $sformatf("strobe %0.1f ns wide", $realtime - strobe_rose));
     end
 
     // Stimulus helpers
@@ -276,28 +309,43 @@ module ctrl_tb;
         #1;
     endtask
 
-    // Count rising edges until fine first leaves zero
-    task automatic edges_to_first_trial(output int edges);
+    // Count rising edges until the first strobe
+    task automatic edges_to_first_strobe(output int edges);
         edges = 0;
         do begin
             @(posedge clk);
             #1;
             edges++;
-        end while (fine == 0 && edges < 1000);
+        end while (!strobe && edges < 1000);
+    endtask
+
+    // Count rising edges until pd_a takes a level
+    task automatic edges_to_pd_a(input bit level, output int edges);
+        edges = 0;
+        do begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end while (pd_a !== level && edges < 1000);
     endtask
 
     task automatic apply_reset();
         rst_n = 1'b0;
         #1;
-        check(w == 16'h0001 && t2 == 16'hffff && t1 == 0 && d == 0 && sar_rst && !strobe && !pd_a && !pass_done && fine == 0,
+        check(w == 16'h0001 && t2 == 16'hffff && t1 == 0 && d == 0 && sar_rst && !strobe && pd_a && !pass_done && fine == 40,
               "outputs not at their reset values while rst_n is low");
         model_reset();
         clocks(2);
     endtask
 
-    task automatic release_reset(output int edges);
+    // Release reset and check the wake and start delay that follow
+    task automatic release_reset();
+        int edges;
         rst_n = 1'b1;
-        edges_to_first_trial(edges);
+        edges_to_pd_a(1'b0, edges);
+        check(edges == 6, $sformatf("pd_a fell %0d edges after rst_n rose, expected 6", edges));
+        edges_to_first_strobe(edges);
+        check(edges == START_CLOCKS + 6, $sformatf("first strobe %0d edges after pd_a fell, expected %0d", edges, START_CLOCKS + 6));
     endtask
 
     task automatic set_cells(input real spare);
@@ -329,6 +377,43 @@ module ctrl_tb;
         check(ok, {name, ": spare stand-in trims"});
     endtask
 
+    // Sample one slot at every half clock from its first rising edge
+    task automatic check_slot_timing(input int slot);
+        string      reset_seen, strobe_seen, fine_seen;
+        logic [5:0] fine_before;
+
+        reset_seen = "";
+        strobe_seen = "";
+        fine_seen = "";
+        wait_phase(slot == 0 ? 15 : slot - 1, LAST_PHASE);
+        fine_before = fine;
+        for (int phase = 0; phase <= LAST_PHASE; phase++) begin
+            @(posedge clk) #1;
+            reset_seen = {reset_seen, sar_rst ? "1" : "0"};
+            strobe_seen = {strobe_seen, strobe ? "1" : "0"};
+            fine_seen = {fine_seen, fine != fine_before ? "*" : "."};
+            fine_before = fine;
+            @(negedge clk) #1;
+            reset_seen = {reset_seen, sar_rst ? "1" : "0"};
+            strobe_seen = {strobe_seen, strobe ? "1" : "0"};
+            fine_seen = {fine_seen, fine != fine_before ? "*" : "."};
+            fine_before = fine;
+        end
+        $display("  sar_rst %s", reset_seen);
+        $display("  strobe  %s", strobe_seen);
+        $display("  fine    %s", fine_seen);
+        check(reset_seen == "111111111100010001000100010001000111", "sar_rst timing within a slot");
+        check(strobe_seen == "000000000000100010001000100010001000", "strobe timing within a slot");
+        check(fine_seen == ".........*...*...*...*...*...*...*..", "fine timing within a slot");
+    endtask
+
+    // Watch pd_a for any low level while rst_n is low
+    bit pd_a_fell_in_reset = 1'b0;
+
+    always @(negedge rst_n) #1 if (pd_a !== 1'b1) pd_a_fell_in_reset = 1'b1;
+
+    always @(negedge pd_a) if (rst_n !== 1'b1) pd_a_fell_in_reset = 1'b1;
+
     // Tests
     int  seed = 20251;
     int  edges, writes_before, last_ref, spare_m;
@@ -348,8 +433,10 @@ module ctrl_tb;
         #10 apply_reset();
         monitor_on = 1'b1;
         cal_en = 1'b1;
-        release_reset(edges);
-        check(edges == 70, $sformatf("first SAR trial %0d edges after rst_n rose, expected 70", edges));
+        release_reset();
+
+        $display("SAR timing within a slot, half clocks from the swap edge");
+        check_slot_timing(3);
 
         $display("worked case: ideal cells");
         wait_pass();
@@ -364,13 +451,13 @@ module ctrl_tb;
         $display("worked case: every unit 5 fine units weak");
         @(negedge clk) #20;
         rst_n = 1'b0;
-        #1 check(w == 16'h0001 && t2 == 16'hffff && t1 == 0 && !pass_done,
+        #1 check(w == 16'h0001 && t2 == 16'hffff && t1 == 0 && !pass_done && pd_a,
                  "asynchronous reset did not clear the outputs before a clock edge");
         model_reset();
         for (int k = 1; k <= 15; k++) units[k] = -5.0;
         set_cells(0.0);
         clocks(2);
-        release_reset(edges);
+        release_reset();
         wait_pass();
         expect_trim = '{3, 2, 3, 3, 3, 2, 3, 3, 3, 2, 3, 3, 3, 2, 3};
         expect_eps  = '{4, -12, 4, 4, 4, -12, 4, 4, 4, -12, 4, 4, 4, -12, 4};
@@ -389,7 +476,7 @@ module ctrl_tb;
         units[1] = 30.0;
         units[2] = -30.0;
         set_cells(0.0);
-        release_reset(edges);
+        release_reset();
         wait_pass();
         expect_trim = '{0, 3, 3, 2, 2, 1, 2, 1, 2, 1, 2, 1, 2, 1, 2};
         expect_eps  = '{68, -96, 24, 8, 8, -8, 8, -8, 8, -8, 8, -8, 8, -8, 8};
@@ -407,15 +494,17 @@ module ctrl_tb;
             offset = 0.125 + ($unsigned($random(seed)) % 16) / 4.0 - 2.0;
             for (int k = 1; k <= 15; k++) units[k] = (($unsigned($random(seed)) % 97) - 48.0) / 4.0;
             set_cells((($unsigned($random(seed)) % 33) - 16.0) / 4.0);
-            release_reset(edges);
+            release_reset();
             repeat (3) wait_pass();
             $display("  set %0d: REF %0d, residue %0d", trial, dut.reference, dut_residue());
         end
         $display("  %0d tied decisions and %0d saturated residues so far", model_ties, model_saturations);
         check(model_ties > 0 && model_saturations > 0, "ties and residue saturation not reached");
 
+        // The write at the end of the slot is kept only when pd_sync is still
+        // low at that edge, so pd may arrive up to the clock of the last strobe
         $display("pd at every clock of slot 5");
-        for (int phase = 0; phase < 24; phase++) begin
+        for (int phase = 0; phase <= LAST_PHASE; phase++) begin
             wait_phase(5, 0);
             for (int k = 1; k <= 15; k++) begin
                 snap_trim[k] = dut_trim(k);
@@ -439,42 +528,41 @@ module ctrl_tb;
 
             clocks(10);
             check(pd_a && w == 16'h0001 && sar_rst, $sformatf("phase %0d: not held in power-down", phase));
-            if (phase <= 20) begin
+            if (phase <= LAST_PHASE - 2) begin
                 same = 1'b1;
                 for (int k = 1; k <= 15; k++) same &= dut_trim(k) == snap_trim[k] && dut_eps(k) == snap_eps[k];
                 same &= dut_residue() == snap_residue && int'(dut.reference) == snap_ref;
-                check(same, $sformatf("phase %0d: state written although pd arrived before the decision", phase));
+                check(same, $sformatf("phase %0d: state written although pd arrived before the last strobe", phase));
             end
-            check(write_count[5] - writes_before == (phase >= 21 ? 1 : 0),
+            check(write_count[5] - writes_before == (phase >= LAST_PHASE - 1 ? 1 : 0),
                   $sformatf("phase %0d: slot 5 written %0d times", phase, write_count[5] - writes_before));
             check(state_matches_model(), $sformatf("phase %0d: state differs from the model after pd", phase));
 
             pd = 1'b0;
-            edges = 0;
-            do begin
-                @(posedge clk);
-                #1;
-                edges++;
-            end while (pd_a && edges < 20);
+            edges_to_pd_a(1'b0, edges);
             check(edges == 4, $sformatf("phase %0d: pd_a low %0d edges after pd fell, expected 4", phase, edges));
-            edges_to_first_trial(edges);
-            check(edges == 68, $sformatf("phase %0d: first SAR trial %0d edges after pd_a fell, expected 68", phase, edges));
+            edges_to_first_strobe(edges);
+            check(edges == START_CLOCKS + 6,
+                  $sformatf("phase %0d: first strobe %0d edges after pd_a fell, expected %0d", phase, edges, START_CLOCKS + 6));
         end
 
+        // cal_en is read at every edge, so a drop in the last clock of slot 7
+        // still stops its write; clock 18 is the first of slot 8
         $display("cal_en low at every clock of slot 7");
-        for (int phase = 0; phase < 24; phase++) begin
+        for (int clock = 0; clock <= LAST_PHASE + 1; clock++) begin
             wait_phase(7, 0);
             writes_before = write_count[7];
-            if (phase > 0) wait_phase(7, phase);
+            if (clock > LAST_PHASE) wait_phase(8, 0);
+            else if (clock > 0) wait_phase(7, clock);
             #20 cal_en = 1'b0;
             @(posedge clk) #1;
-            check(w == 16'h0001 && sar_rst && !strobe, $sformatf("phase %0d: cal_en low did not abort", phase));
+            check(w == 16'h0001 && sar_rst && !strobe, $sformatf("clock %0d: cal_en low did not abort", clock));
             clocks(3);
-            check(write_count[7] - writes_before == (phase == 23 ? 1 : 0),
-                  $sformatf("phase %0d: slot 7 written %0d times", phase, write_count[7] - writes_before));
+            check(write_count[7] - writes_before == (clock > LAST_PHASE ? 1 : 0),
+                  $sformatf("clock %0d: slot 7 written %0d times", clock, write_count[7] - writes_before));
             cal_en = 1'b1;
-            edges_to_first_trial(edges);
-            check(edges == 5, $sformatf("phase %0d: first SAR trial %0d edges after cal_en rose, expected 5", phase, edges));
+            edges_to_first_strobe(edges);
+            check(edges == 7, $sformatf("clock %0d: first strobe %0d edges after cal_en rose, expected 7", clock, edges));
         end
 
         $display("REF kept across a wake");
@@ -493,21 +581,61 @@ module ctrl_tb;
 
         $display("REF from the spare after reset");
         apply_reset();
-        release_reset(edges);
+        release_reset();
         wait_phase(1, 0);
         check(int'(dut.reference) == 4 * spare_m - 8, $sformatf("REF %0d after reset, expected %0d", dut.reference, 4 * spare_m - 8));
         check(dut_spare_error() == 8, "spare error after reset");
 
+        $display("pd_a held in reset with pd low and the clock running");
+        @(negedge clk) #20;
+        pd_a_fell_in_reset = 1'b0;
+        rst_n = 1'b0;
+        model_reset();
+        clocks(20);
+        check(!pd_a_fell_in_reset, "pd_a fell while rst_n was low with the clock running");
+
+        $display("pd high through the release of reset");
+        pd = 1'b1;
+        clocks(2);
+        rst_n = 1'b1;
+        clocks(40);
+        check(pd_a && !strobe && w == 16'h0001, "pd_a fell or calibration started with pd high after reset");
+        pd = 1'b0;
+        edges_to_pd_a(1'b0, edges);
+        check(edges == 4, $sformatf("pd_a low %0d edges after pd fell, expected 4", edges));
+        edges_to_first_strobe(edges);
+        check(edges == START_CLOCKS + 6, $sformatf("first strobe %0d edges after pd_a fell, expected %0d", edges, START_CLOCKS + 6));
+
+        $display("reset during a power-down with the clock stopped");
+        pd = 1'b1;
+        edges_to_pd_a(1'b1, edges);
+        clocks(4);
+        clock_on = 1'b0;
+        #(10 * PERIOD);
+        pd_a_fell_in_reset = 1'b0;
+        rst_n = 1'b0;
+        #(10 * PERIOD);
+        pd = 1'b0;
+        #(10 * PERIOD);
+        check(clk === 1'b0 && pd_a === 1'b1 && !pd_a_fell_in_reset, "pd_a fell at a reset with the clock stopped");
+        model_reset();
+        clock_on = 1'b1;
+        clocks(10);
+        check(!pd_a_fell_in_reset, "pd_a fell in reset when the clock restarted");
+        release_reset();
+
+        // Finish normally even after failures, because the make target judges
+        // them against the listed misses
         $display("%0d passed, %0d failed", passed, failed);
-        if (failed > 0) $fatal(1, "controller testbench failed");
         $finish(0);
     end
 
     // Stop a hung run by clock count
     initial begin
-        repeat (200000) @(posedge clk);
+        repeat (WATCHDOG_CLOCKS) @(posedge clk);
+        $display("  FAIL at %0t: stopped by its watchdog after %0d clocks", $realtime, WATCHDOG_CLOCKS);
         $display("%0d passed, %0d failed", passed, failed + 1);
-        $fatal(1, "controller testbench timed out");
+        $fatal(1, "controller testbench stopped by its watchdog");
     end
 
 endmodule

@@ -1,7 +1,7 @@
 * static controls of the analog macro at code 128
 * Units 1 to 8 steer to the positive output, the spare sits in the cal path at
-* trim 2, the SAR is held in reset, and clk is low so every steer latch is
-* transparent and its state follows these levels.
+* trim 2, and the SAR idles as between conversions (reset held, fine at 40).
+* clk is low, so every steer latch is transparent and follows these levels.
 vcontrolhigh controlhigh 0 {vdd}
 
 * unit controls
@@ -70,7 +70,7 @@ rw15 0 w15 1k
 rt1_15 0 t1_15 1k
 rt2_15 controlhigh t2_15 1k
 
-* binary, fine DAC and SAR controls
+* binary, fine DAC at its idle code 40 and SAR controls
 rb0 0 b0 1k
 rb1 0 b1 1k
 rb2 0 b2 1k
@@ -78,9 +78,9 @@ rb3 0 b3 1k
 rf0 0 f0 1k
 rf1 0 f1 1k
 rf2 0 f2 1k
-rf3 0 f3 1k
+rf3 controlhigh f3 1k
 rf4 0 f4 1k
-rf5 0 f5 1k
+rf5 controlhigh f5 1k
 rsarrst controlhigh sar_rst 1k
 rstrobe 0 strobe 1k
 rpd 0 pd_a 1k

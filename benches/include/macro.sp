@@ -1,5 +1,5 @@
 * whole-macro fixture: supplies, reference mirror, control drivers, macro and loads
-* The deck supplies clk and the digital stimulus nodes srst, scal, spd and sc7 to sc0.
+* The deck supplies vdda, clk and the digital stimulus nodes srst, scal, spd and sc7 to sc0.
 
 .include ../../spice/lamcaldac.sp
 .include ../../spice/lamcaldac_analog.sp
@@ -9,11 +9,9 @@
 * KLU takes about 12% off these long transients
 .option klu
 
-* supplies, vccd shares vdda
-vdda vdda 0 {vdd}
-
-* reference current from a PMOS mirror on vdda, diode side on its own supply
-vrefsupply refsupply 0 {vdd}
+* reference current from a PMOS mirror on vdda; the diode side copies vdda
+* through its own source so that the supply current leaves the reference out
+erefsupply refsupply 0 vdda 0 1
 iref0 refdiode 0 16u
 xrefdiode refdiode refdiode refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefmirror iref refdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,24 @@
+lamcaldac startup: supply ramp from 0 V with reset held, then code 128
+.include include/macro.sp
+
+* supply ramps from 0 V in 10 us, vccd with it
+vdda vdda 0 pwl(0 0 10u {vdd})
+
+* 10 MHz clock running from the start
+vclk clksource 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+rclk clksource clk 200
+
+* controls from the stimulus file
+astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0] stimulus
+.model stimulus d_source(input_file="$ROOT/build/stimuli/startup.stim")
+.tran 0.2n 14u 0 10n
+
+.control
+save voutp voutn
+run
+let vd = v(voutp) - v(voutn)
+let common = (v(voutp) + v(voutn)) / 2
+set wr_singlescale
+wrdata wave.txt vd common
+.endc
+.end

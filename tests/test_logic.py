@@ -1,0 +1,66 @@
+# Planted faults that the controller bench must catch
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SLIPS = sorted(CASES.glob("logic_slip_*.patch"))
+WATCHDOGS = sorted(CASES.glob("logic_watchdog_*.patch"))
+
+
+def project_copy(folder):
+    for name in ("rtl", "tb", "tests/cases"):
+        shutil.copytree(ROOT / name, folder / name)
+    shutil.copy2(ROOT / "Makefile", folder / "Makefile")
+    return folder
+
+
+def apply_patch(folder, patch):
+    print(f"applying {patch.name}")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def run_logic(folder):
+    # Run make on its own, not as a child of the make that may have started pytest
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    print(f"running make logic in {folder}")
+    result = subprocess.run(["make", "logic"], cwd=folder, capture_output=True, text=True, env=environment)
+    output = result.stdout + result.stderr
+    print(output[-2000:])
+    return result.returncode, output
+
+
+def test_both_kinds_of_planted_copy_exist():
+    assert SLIPS, "no logic_slip_*.patch in tests/cases"
+    assert WATCHDOGS, "no logic_watchdog_*.patch in tests/cases"
+
+
+def test_clean_copy_passes(tmp_path):
+    status, output = run_logic(project_copy(tmp_path))
+    assert status == 0, output
+    assert "0 failed" in output
+    assert "listed misses" in output
+
+
+@pytest.mark.parametrize("patch", SLIPS, ids=lambda patch: patch.stem)
+def test_arithmetic_slip_fails(tmp_path, patch):
+    folder = project_copy(tmp_path)
+    apply_patch(folder, patch)
+    status, output = run_logic(folder)
+    assert status != 0, output
+    assert "error: the controller bench failed the cases above, which are not listed misses" in output
+
+
+@pytest.mark.parametrize("patch", WATCHDOGS, ids=lambda patch: patch.stem)
+def test_watchdog_stop_fails(tmp_path, patch):
+    folder = project_copy(tmp_path)
+    apply_patch(folder, patch)
+    status, output = run_logic(folder)
+    assert status != 0, output
+    assert "error: the controller bench was stopped by its watchdog" in output
