@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lamcaldac_ctrl.sv
 COSIM := build/cosim/lamcaldac_cosim.vvp
 
-.PHONY: all build netlists cosim stimuli sim signoff test pytest logic clean
+.PHONY: all build netlists cosim stimuli sim seeds signoff test pytest logic clean
 
 # Build everything, then run the whole macro at the typical corner
 all: build
@@ -87,6 +87,11 @@ pytest:
 sim: build
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name CORNER=corner"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Ten mismatch seeds outside CI; the results are recorded in doc/design_notes.rst
+seeds: build
+	signoff sim $(CONFIG) mismatch calibrate --corner tt_025C_1v80 --samples 10 --out build/seeds/tt
+	signoff sim $(CONFIG) mismatch --corner ss_n40C_1v62 --samples 10 --out build/seeds/ss
 
 signoff: build
 	signoff run $(CONFIG)

@@ -11,9 +11,9 @@ vrefsupply refsupply 0 {vdd}
 idmref dmdiode 0 16u
 xdmdiode dmdiode dmdiode refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdmmirror dmiref dmdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdmbias dmiref pd_a dmvbn dmvbnc vdda 0 bias
+xdmbias dmiref pd_a dmvbn dmvbnc dmvbt vdda 0 bias
 xdmclock clk pd_a dmclkl dmclklb vdda 0 clock_buffer
-xdmcore dmvbn dmvbnc dmclkl dmclklb pd_a d15 d14 d13 d12 d11 d10
+xdmcore dmvbn dmvbnc dmvbt dmclkl dmclklb pd_a d15 d14 d13 d12 d11 d10
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 w15 w14
 + w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2
 + w1 w0 t1_15 t1_14 t1_13 t1_12 t1_11 t1_10 t1_9 t1_8 t1_7 t1_6
@@ -31,9 +31,9 @@ cldn dmon 0 10p
 icmref cmdiode 0 16u
 xcmdiode cmdiode cmdiode refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmmirror cmiref cmdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmbias cmiref pd_a cmvbn cmvbnc vdda 0 bias
+xcmbias cmiref pd_a cmvbn cmvbnc cmvbt vdda 0 bias
 xcmclock clk pd_a cmclkl cmclklb vdda 0 clock_buffer
-xcmcore cmvbn cmvbnc cmclkl cmclklb pd_a d15 d14 d13 d12 d11 d10
+xcmcore cmvbn cmvbnc cmvbt cmclkl cmclklb pd_a d15 d14 d13 d12 d11 d10
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 w15 w14
 + w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2
 + w1 w0 t1_15 t1_14 t1_13 t1_12 t1_11 t1_10 t1_9 t1_8 t1_7 t1_6

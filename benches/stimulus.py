@@ -53,10 +53,10 @@ def calibrate():
 
 # Clocks at which the tran bench's events start; measure.py reads the same table.
 # The steps run with calibration off, so no swap falls in their windows, and
-# power-down comes after seven slots have written trims.
+# power-down comes after five slots have written trims.
 TRAN = {
     "mid_up": 26, "mid_down": 34, "full_up": 50, "full_down": 58, "step_clocks": 8,
-    "enable": 66, "sequence": 100, "pd": 196, "wake": 222, "pd_stopped": 252, "end": 270,
+    "enable": 66, "sequence": 100, "pd": 160, "wake": 186, "pd_stopped": 216, "end": 234,
 }
 SEQUENCE_CODES = [0] + [code for k in range(1, 16) for code in (16 * k - 1, 16 * k)] + [255]
 

@@ -1,9 +1,9 @@
 * DAC core
 
 .subckt dac_core
-+ vbn vbnc clkl clklb pd_a d[15] d[14] d[13]
-+ d[12] d[11] d[10] d[9] d[8] d[7] d[6] d[5]
-+ d[4] d[3] d[2] d[1] d[0] w[15] w[14] w[13]
++ vbn vbnc vbt clkl clklb pd_a d[15] d[14]
++ d[13] d[12] d[11] d[10] d[9] d[8] d[7] d[6]
++ d[5] d[4] d[3] d[2] d[1] d[0] w[15] w[14] w[13]
 + w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5]
 + w[4] w[3] w[2] w[1] w[0] t1[15] t1[14] t1[13]
 + t1[12] t1[11] t1[10] t1[9] t1[8] t1[7] t1[6] t1[5]
@@ -14,7 +14,7 @@
 + strobe cmp sump sumn vdda vssa
 
 * current sources
-xunits vbn vbnc
+xunits vbn vbnc vbt
 + t1o[15] t1o[14] t1o[13] t1o[12] t1o[11] t1o[10] t1o[9] t1o[8]
 + t1o[7] t1o[6] t1o[5] t1o[4] t1o[3] t1o[2] t1o[1] t1o[0]
 + t2o[15] t2o[14] t2o[13] t2o[12] t2o[11] t2o[10] t2o[9] t2o[8]
@@ -22,7 +22,7 @@ xunits vbn vbnc
 + c[15] c[14] c[13] c[12] c[11] c[10] c[9] c[8]
 + c[7] c[6] c[5] c[4] c[3] c[2] c[1] c[0]
 + vssa unit_array
-xbinary vbn vbnc cb[3] cb[2] cb[1] cb[0] vssa binary_array
+xbinary vbn vbnc vbt cb[3] cb[2] cb[1] cb[0] vdda vssa binary_array
 
 * unit steering, unit 0 is the spare
 xsteer0 d[0] w[0] t1[0] t2[0] clkl clklb cellout0 sump sumn cal t1o[0] t2o[0] vdda vssa steer
@@ -60,20 +60,22 @@ vmonitor13 c[13] cellout13 0
 vmonitor14 c[14] cellout14 0
 vmonitor15 c[15] cellout15 0
 
-* binary steering, never withdrawn; the idle cal switch goes to sumn
-xsteerb0 b[0] vssa vssa vssa clkl clklb cb[0] sump sumn sumn t1nc0 t2nc0 vdda vssa steer
-xsteerb1 b[1] vssa vssa vssa clkl clklb cb[1] sump sumn sumn t1nc1 t2nc1 vdda vssa steer
-xsteerb2 b[2] vssa vssa vssa clkl clklb cb[2] sump sumn sumn t1nc2 t2nc2 vdda vssa steer
-xsteerb3 b[3] vssa vssa vssa clkl clklb cb[3] sump sumn sumn t1nc3 t2nc3 vdda vssa steer
+* binary steering, never withdrawn
+xsteerb0 b[0] clkl clklb cb[0] sump sumn vdda vssa steer_binary
+xsteerb1 b[1] clkl clklb cb[1] sump sumn vdda vssa steer_binary
+xsteerb2 b[2] clkl clklb cb[2] sump sumn vdda vssa steer_binary
+xsteerb3 b[3] clkl clklb cb[3] sump sumn vdda vssa steer_binary
 
 * measurement path
-xsar cal vref_sar fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] sar_rst vbn vbnc pd_a vdda vssa sar_frontend
+xsar cal vref_sar fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] sar_rst vbn vbnc vbt pd_a vdda vssa sar_frontend
 xcomparator cal vref_sar strobe cmp pd_a vbn vbnc vdda vssa comparator
 
-* estimated wire loads
+* estimated wire loads; the bias lines' share inside the unit array comes
+* from its extracted layout
 cwsump sump vssa 150f
 cwsumn sumn vssa 150f
 cwcal cal vssa 80f
-cwvbn vbn vssa 100f
-cwvbnc vbnc vssa 100f
+cwvbn vbn vssa 30f
+cwvbnc vbnc vssa 30f
+cwvbt vbt vssa 30f
 .ends dac_core

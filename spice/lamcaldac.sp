@@ -187,11 +187,12 @@ rdrv_d_0 dv_d_0 d_0 1k
 
 * The outputs cross mid-supply exactly 2 ns after the clk pin, the least delay
 * that the flow guarantees, so a steer latch that lets a code through at the
-* rising edge shows in the benches: no input delay, 1.5 ns in the controller,
-* and half of the 1 ns edge.
-.model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* rising edge shows in the benches: 0.5 ns into the controller, 1 ns in it,
+* and half of the 1 ns edge. A shorter input delay forces a tiny time step
+* at every clock edge.
+.model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n)
 .model ctrl_out dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lamcaldac_cosim.vvp"] delay=1.5n
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lamcaldac_cosim.vvp"] delay=1n
 
 xanalog vdda vssa iref clk pd_a d_15 d_14 d_13
 + d_12 d_11 d_10 d_9 d_8 d_7 d_6 d_5

@@ -13,9 +13,9 @@
 + b[0] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] sar_rst
 + strobe cmp voutp voutn
 
-xbias iref pd_a vbn vbnc vdda vssa bias
+xbias iref pd_a vbn vbnc vbt vdda vssa bias
 xclock clk pd_a clkl clklb vdda vssa clock_buffer
-xcore vbn vbnc clkl clklb pd_a
+xcore vbn vbnc vbt clkl clklb pd_a
 + d[15] d[14] d[13] d[12] d[11] d[10] d[9] d[8]
 + d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0]
 + w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8]

@@ -27,7 +27,6 @@ C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=xd}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l2 lab=d}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=clklb}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 lab=vssa}
-T {input gate} 60 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mtpd L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,7 +75,6 @@ C {devices/lab_pin.sym} 620 -430 0 0 {name=l25 lab=xd}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l26 lab=dq}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l27 lab=clkl}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l28 lab=vssa}
-T {feedback gate} 660 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=Mfpd L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -94,7 +92,6 @@ C {devices/lab_pin.sym} 820 -430 0 0 {name=l33 lab=xw}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l34 lab=w}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l35 lab=clklb}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l36 lab=vssa}
-T {input gate} 860 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=Mtpw L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,7 +140,6 @@ C {devices/lab_pin.sym} 1420 -430 0 0 {name=l57 lab=xw}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l58 lab=wq}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l59 lab=clkl}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l60 lab=vssa}
-T {feedback gate} 1460 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -250 0 0 {name=Mfpw L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -157,16 +153,15 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=Mtnt1 L=0.15 W=0.42 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 -430 0 0 {name=l65 lab=xt1}
+C {devices/lab_pin.sym} 1620 -430 0 0 {name=l65 lab=t1o}
 C {devices/lab_pin.sym} 1620 -370 0 0 {name=l66 lab=t1}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l67 lab=clklb}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l68 lab=vssa}
-T {input gate} 1660 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=Mtpt1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 -220 0 0 {name=l69 lab=xt1}
+C {devices/lab_pin.sym} 1620 -220 0 0 {name=l69 lab=t1o}
 C {devices/lab_pin.sym} 1620 -280 0 0 {name=l70 lab=t1}
 C {devices/lab_pin.sym} 1580 -250 0 0 {name=l71 lab=clkl}
 C {devices/lab_pin.sym} 1620 -250 0 0 {name=l72 lab=vdda}
@@ -176,7 +171,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 -370 0 0 {name=l73 lab=t1b}
 C {devices/lab_pin.sym} 1820 -430 0 0 {name=l74 lab=vdda}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l75 lab=xt1}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l75 lab=t1o}
 C {devices/lab_pin.sym} 1820 -400 0 0 {name=l76 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -250 0 0 {name=Mint1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,9 +179,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 -280 0 0 {name=l77 lab=t1b}
 C {devices/lab_pin.sym} 1820 -220 0 0 {name=l78 lab=vssa}
-C {devices/lab_pin.sym} 1780 -250 0 0 {name=l79 lab=xt1}
+C {devices/lab_pin.sym} 1780 -250 0 0 {name=l79 lab=t1o}
 C {devices/lab_pin.sym} 1820 -250 0 0 {name=l80 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=Mopt1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=Mkpt1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -194,7 +189,7 @@ C {devices/lab_pin.sym} 2020 -370 0 0 {name=l81 lab=t1o}
 C {devices/lab_pin.sym} 2020 -430 0 0 {name=l82 lab=vdda}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l83 lab=t1b}
 C {devices/lab_pin.sym} 2020 -400 0 0 {name=l84 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=Mont1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=Mknt1 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -202,233 +197,162 @@ C {devices/lab_pin.sym} 2020 -280 0 0 {name=l85 lab=t1o}
 C {devices/lab_pin.sym} 2020 -220 0 0 {name=l86 lab=vssa}
 C {devices/lab_pin.sym} 1980 -250 0 0 {name=l87 lab=t1b}
 C {devices/lab_pin.sym} 2020 -250 0 0 {name=l88 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -400 0 0 {name=Mfnt1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {retiming latch t2} 2200 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -400 0 0 {name=Mtnt2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 -430 0 0 {name=l89 lab=xt1}
-C {devices/lab_pin.sym} 2220 -370 0 0 {name=l90 lab=t1o}
-C {devices/lab_pin.sym} 2180 -400 0 0 {name=l91 lab=clkl}
+C {devices/lab_pin.sym} 2220 -430 0 0 {name=l89 lab=t2o}
+C {devices/lab_pin.sym} 2220 -370 0 0 {name=l90 lab=t2}
+C {devices/lab_pin.sym} 2180 -400 0 0 {name=l91 lab=clklb}
 C {devices/lab_pin.sym} 2220 -400 0 0 {name=l92 lab=vssa}
-T {feedback gate} 2260 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -250 0 0 {name=Mfpt1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -250 0 0 {name=Mtpt2 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 -220 0 0 {name=l93 lab=xt1}
-C {devices/lab_pin.sym} 2220 -280 0 0 {name=l94 lab=t1o}
-C {devices/lab_pin.sym} 2180 -250 0 0 {name=l95 lab=clklb}
+C {devices/lab_pin.sym} 2220 -220 0 0 {name=l93 lab=t2o}
+C {devices/lab_pin.sym} 2220 -280 0 0 {name=l94 lab=t2}
+C {devices/lab_pin.sym} 2180 -250 0 0 {name=l95 lab=clkl}
 C {devices/lab_pin.sym} 2220 -250 0 0 {name=l96 lab=vdda}
-T {retiming latch t2} 2400 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=Mtnt2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=Mipt2 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 -430 0 0 {name=l97 lab=xt2}
-C {devices/lab_pin.sym} 2420 -370 0 0 {name=l98 lab=t2}
-C {devices/lab_pin.sym} 2380 -400 0 0 {name=l99 lab=clklb}
-C {devices/lab_pin.sym} 2420 -400 0 0 {name=l100 lab=vssa}
-T {input gate} 2460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -250 0 0 {name=Mtpt2 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2420 -370 0 0 {name=l97 lab=t2b}
+C {devices/lab_pin.sym} 2420 -430 0 0 {name=l98 lab=vdda}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=l99 lab=t2o}
+C {devices/lab_pin.sym} 2420 -400 0 0 {name=l100 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=Mint2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 -220 0 0 {name=l101 lab=xt2}
-C {devices/lab_pin.sym} 2420 -280 0 0 {name=l102 lab=t2}
-C {devices/lab_pin.sym} 2380 -250 0 0 {name=l103 lab=clkl}
-C {devices/lab_pin.sym} 2420 -250 0 0 {name=l104 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=Mipt2 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2420 -280 0 0 {name=l101 lab=t2b}
+C {devices/lab_pin.sym} 2420 -220 0 0 {name=l102 lab=vssa}
+C {devices/lab_pin.sym} 2380 -250 0 0 {name=l103 lab=t2o}
+C {devices/lab_pin.sym} 2420 -250 0 0 {name=l104 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=Mkpt2 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 -370 0 0 {name=l105 lab=t2b}
+C {devices/lab_pin.sym} 2620 -370 0 0 {name=l105 lab=t2o}
 C {devices/lab_pin.sym} 2620 -430 0 0 {name=l106 lab=vdda}
-C {devices/lab_pin.sym} 2580 -400 0 0 {name=l107 lab=xt2}
+C {devices/lab_pin.sym} 2580 -400 0 0 {name=l107 lab=t2b}
 C {devices/lab_pin.sym} 2620 -400 0 0 {name=l108 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -250 0 0 {name=Mint2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -250 0 0 {name=Mknt2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 -280 0 0 {name=l109 lab=t2b}
+C {devices/lab_pin.sym} 2620 -280 0 0 {name=l109 lab=t2o}
 C {devices/lab_pin.sym} 2620 -220 0 0 {name=l110 lab=vssa}
-C {devices/lab_pin.sym} 2580 -250 0 0 {name=l111 lab=xt2}
+C {devices/lab_pin.sym} 2580 -250 0 0 {name=l111 lab=t2b}
 C {devices/lab_pin.sym} 2620 -250 0 0 {name=l112 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=Mopt2 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {weak keepers, so a write through the gate wins} 2060 -410 0 0 0.2 0.2 {}
+T {output drivers, fast rise and weak fall} 0 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=Mhd L=0.35 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 -370 0 0 {name=l113 lab=t2o}
-C {devices/lab_pin.sym} 2820 -430 0 0 {name=l114 lab=vdda}
-C {devices/lab_pin.sym} 2780 -400 0 0 {name=l115 lab=t2b}
-C {devices/lab_pin.sym} 2820 -400 0 0 {name=l116 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=Mont2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 130 0 0 {name=l113 lab=hd}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l114 lab=vdda}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l115 lab=wq}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l116 lab=vdda}
+T {shared, off while w is high} 40 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=Mdpgp L=0.35 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 -280 0 0 {name=l117 lab=t2o}
-C {devices/lab_pin.sym} 2820 -220 0 0 {name=l118 lab=vssa}
-C {devices/lab_pin.sym} 2780 -250 0 0 {name=l119 lab=t2b}
-C {devices/lab_pin.sym} 2820 -250 0 0 {name=l120 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -400 0 0 {name=Mfnt2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 420 130 0 0 {name=l117 lab=gp}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l118 lab=hd}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l119 lab=dqb}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l120 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=Mdngp L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 -430 0 0 {name=l121 lab=xt2}
-C {devices/lab_pin.sym} 3020 -370 0 0 {name=l122 lab=t2o}
-C {devices/lab_pin.sym} 2980 -400 0 0 {name=l123 lab=clkl}
-C {devices/lab_pin.sym} 3020 -400 0 0 {name=l124 lab=vssa}
-T {feedback gate} 3060 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -250 0 0 {name=Mfpt2 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 420 220 0 0 {name=l121 lab=gp}
+C {devices/lab_pin.sym} 420 280 0 0 {name=l122 lab=vssa}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l123 lab=dqb}
+C {devices/lab_pin.sym} 420 250 0 0 {name=l124 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=Mwngp L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 -220 0 0 {name=l125 lab=xt2}
-C {devices/lab_pin.sym} 3020 -280 0 0 {name=l126 lab=t2o}
-C {devices/lab_pin.sym} 2980 -250 0 0 {name=l127 lab=clklb}
-C {devices/lab_pin.sym} 3020 -250 0 0 {name=l128 lab=vdda}
-T {high-crossing drivers: strong rise, slow fall} 0 -20 0 0 0.2 0.2 {}
-T {logic PMOS at L = 0.35 to cut leakage in power-down} 0 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mnagp L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 220 0 0 {name=l125 lab=gp}
+C {devices/lab_pin.sym} 620 280 0 0 {name=l126 lab=vssa}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l127 lab=wq}
+C {devices/lab_pin.sym} 620 250 0 0 {name=l128 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=Mdpgn L=0.35 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l129 lab=np}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l130 lab=nps}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l131 lab=dq}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l132 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mnbgp L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1020 130 0 0 {name=l129 lab=gn}
+C {devices/lab_pin.sym} 1020 70 0 0 {name=l130 lab=hd}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l131 lab=dq}
+C {devices/lab_pin.sym} 1020 100 0 0 {name=l132 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=Mdngn L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l133 lab=nps}
-C {devices/lab_pin.sym} 20 280 0 0 {name=l134 lab=vssa}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l135 lab=wqb}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l136 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=Mpagp L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l133 lab=gn}
+C {devices/lab_pin.sym} 1020 280 0 0 {name=l134 lab=vssa}
+C {devices/lab_pin.sym} 980 250 0 0 {name=l135 lab=dq}
+C {devices/lab_pin.sym} 1020 250 0 0 {name=l136 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mwngn L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l137 lab=np}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l138 lab=vdda}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l139 lab=dq}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l140 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=Mpbgp L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 220 0 0 {name=l137 lab=gn}
+C {devices/lab_pin.sym} 1220 280 0 0 {name=l138 lab=vssa}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l139 lab=wq}
+C {devices/lab_pin.sym} 1220 250 0 0 {name=l140 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mdpgc L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 130 0 0 {name=l141 lab=np}
-C {devices/lab_pin.sym} 420 70 0 0 {name=l142 lab=vdda}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l143 lab=wqb}
-C {devices/lab_pin.sym} 420 100 0 0 {name=l144 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=Mdpgp L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l141 lab=gc}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l142 lab=vdda}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l143 lab=wqb}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l144 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=Mngcp L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l145 lab=gp}
-C {devices/lab_pin.sym} 620 70 0 0 {name=l146 lab=vdda}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l147 lab=np}
-C {devices/lab_pin.sym} 620 100 0 0 {name=l148 lab=vdda}
-T {fast rise} 660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=Mdngp L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1820 220 0 0 {name=l145 lab=gc}
+C {devices/lab_pin.sym} 1820 280 0 0 {name=l146 lab=vssa}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l147 lab=gp}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l148 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=Mngcn L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l149 lab=gp}
-C {devices/lab_pin.sym} 620 280 0 0 {name=l150 lab=vssa}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l151 lab=np}
-C {devices/lab_pin.sym} 620 250 0 0 {name=l152 lab=vssa}
-T {weak fall} 660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=Mnagn L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 70 0 0 {name=l153 lab=nn}
-C {devices/lab_pin.sym} 1020 130 0 0 {name=l154 lab=nns}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l155 lab=dqb}
-C {devices/lab_pin.sym} 1020 100 0 0 {name=l156 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=Mnbgn L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 220 0 0 {name=l157 lab=nns}
-C {devices/lab_pin.sym} 1020 280 0 0 {name=l158 lab=vssa}
-C {devices/lab_pin.sym} 980 250 0 0 {name=l159 lab=wqb}
-C {devices/lab_pin.sym} 1020 250 0 0 {name=l160 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=Mpagn L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 130 0 0 {name=l161 lab=nn}
-C {devices/lab_pin.sym} 1220 70 0 0 {name=l162 lab=vdda}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l163 lab=dqb}
-C {devices/lab_pin.sym} 1220 100 0 0 {name=l164 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=Mpbgn L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 130 0 0 {name=l165 lab=nn}
-C {devices/lab_pin.sym} 1420 70 0 0 {name=l166 lab=vdda}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l167 lab=wqb}
-C {devices/lab_pin.sym} 1420 100 0 0 {name=l168 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=Mdpgn L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 130 0 0 {name=l169 lab=gn}
-C {devices/lab_pin.sym} 1620 70 0 0 {name=l170 lab=vdda}
-C {devices/lab_pin.sym} 1580 100 0 0 {name=l171 lab=nn}
-C {devices/lab_pin.sym} 1620 100 0 0 {name=l172 lab=vdda}
-T {fast rise} 1660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=Mdngn L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 220 0 0 {name=l173 lab=gn}
-C {devices/lab_pin.sym} 1620 280 0 0 {name=l174 lab=vssa}
-C {devices/lab_pin.sym} 1580 250 0 0 {name=l175 lab=nn}
-C {devices/lab_pin.sym} 1620 250 0 0 {name=l176 lab=vssa}
-T {weak fall} 1660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=Mdpgc L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 130 0 0 {name=l177 lab=gc}
-C {devices/lab_pin.sym} 2220 70 0 0 {name=l178 lab=vdda}
-C {devices/lab_pin.sym} 2180 100 0 0 {name=l179 lab=wqb}
-C {devices/lab_pin.sym} 2220 100 0 0 {name=l180 lab=vdda}
-T {fast rise} 2260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=Mdngc L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 220 0 0 {name=l181 lab=gc}
-C {devices/lab_pin.sym} 2220 280 0 0 {name=l182 lab=vssa}
-C {devices/lab_pin.sym} 2180 250 0 0 {name=l183 lab=wqb}
-C {devices/lab_pin.sym} 2220 250 0 0 {name=l184 lab=vssa}
-T {weak fall} 2260 240 0 0 0.2 0.2 {}
-T {current switches, 30 mV drop at 16 uA} 0 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 220 0 0 {name=l149 lab=gc}
+C {devices/lab_pin.sym} 2020 280 0 0 {name=l150 lab=vssa}
+C {devices/lab_pin.sym} 1980 250 0 0 {name=l151 lab=gn}
+C {devices/lab_pin.sym} 2020 250 0 0 {name=l152 lab=vssa}
+T {gc falls only once gp or gn is up} 1840 340 0 0 0.2 0.2 {}
+T {current switches, common gate} 0 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=Mswp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 520 0 0 {name=l185 lab=sump}
-C {devices/lab_pin.sym} 20 580 0 0 {name=l186 lab=c}
-C {devices/lab_pin.sym} -20 550 0 0 {name=l187 lab=gp}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l188 lab=vssa}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l153 lab=sump}
+C {devices/lab_pin.sym} 20 580 0 0 {name=l154 lab=c}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l155 lab=gp}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l156 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=Mswn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 520 0 0 {name=l189 lab=sumn}
-C {devices/lab_pin.sym} 420 580 0 0 {name=l190 lab=c}
-C {devices/lab_pin.sym} 380 550 0 0 {name=l191 lab=gn}
-C {devices/lab_pin.sym} 420 550 0 0 {name=l192 lab=vssa}
+C {devices/lab_pin.sym} 420 520 0 0 {name=l157 lab=sumn}
+C {devices/lab_pin.sym} 420 580 0 0 {name=l158 lab=c}
+C {devices/lab_pin.sym} 380 550 0 0 {name=l159 lab=gn}
+C {devices/lab_pin.sym} 420 550 0 0 {name=l160 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 800 550 0 0 {name=Mswc L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 520 0 0 {name=l193 lab=cal}
-C {devices/lab_pin.sym} 820 580 0 0 {name=l194 lab=c}
-C {devices/lab_pin.sym} 780 550 0 0 {name=l195 lab=gc}
-C {devices/lab_pin.sym} 820 550 0 0 {name=l196 lab=vssa}
+C {devices/lab_pin.sym} 820 520 0 0 {name=l161 lab=cal}
+C {devices/lab_pin.sym} 820 580 0 0 {name=l162 lab=c}
+C {devices/lab_pin.sym} 780 550 0 0 {name=l163 lab=gc}
+C {devices/lab_pin.sym} 820 550 0 0 {name=l164 lab=vssa}
 T {to the SAR} 860 540 0 0 0.2 0.2 {}

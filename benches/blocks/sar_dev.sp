@@ -15,16 +15,19 @@ vcmp vdda_cmp 0 {vdd}
 
 * stand in for the bias, off in power-down
 ibn vdda vbn pwl(0 16u {tpd} 16u {tpd+1n} 0 {twake} 0 {twake+1n} 16u)
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8.192 l=4 ad=2.4 as=2.4 pd=17 ps=17
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+ibt vdda vbt pwl(0 4u {tpd} 4u {tpd+1n} 0 {twake} 0 {twake+1n} 4u)
+xbt vbt vbt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xbtoff vbt pd_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibc vdda vbnc pwl(0 4u {tpd} 4u {tpd+1n} 0 {twake} 0 {twake+1n} 4u)
 xbc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xbnoff vbn pd_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcoff vbnc pd_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * measure a unit copy at trim code 2
-xcm cs vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcta ct vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=13 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xctb ct vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=13 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcm cs vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xcta ct vbt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctb ct vbt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcts cs vdda ct 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcc cc vbnc cs 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcsw cal vdda cc 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,7 +74,7 @@ vpd pdr 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd} {twake} {vdd} {twake+1n} 0)
 rpd pdr pd_a 1k
 
 * place the blocks
-xfe cal vref_sar f5 f4 f3 f2 f1 f0 sar_rst vbn vbnc pd_a vdda_fe 0 sar_frontend
+xfe cal vref_sar f5 f4 f3 f2 f1 f0 sar_rst vbn vbnc vbt pd_a vdda_fe 0 sar_frontend
 xcmp cal vref_sar strobe cmp pd_a vbn vbnc vdda_cmp 0 comparator
 ccmp cmp 0 5f
 
