@@ -12,9 +12,9 @@ vpd pdsrc 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.0005u 0)
 rpd pdsrc pd_a 500
 ven en 0 dc 1 pwl(0 0 2u 0 2.0005u 1)
 
-* stand-in bias, off while pd_a is high
+* stand-in bias of four unit segments, off while pd_a is high
 ibn vddb vbn dc 16u pwl(0 0 2u 0 2.0005u 16u)
-xbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8.192 l=4 ad=2.4 as=2.4 pd=17 ps=17
+xbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 ibc vddb vbnc dc 4u pwl(0 0 2u 0 2.0005u 4u)
 xbc vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.3 as=0.3 pd=2.6 ps=2.6
 sbn vbn vssa pdsrc 0 swoff
