@@ -17,7 +17,7 @@ COSIM := build/cosim/lamcaldac_cosim.vvp
 all: build
 	signoff sim $(CONFIG) tran --corner tt_025C_1v80
 
-build: netlists cosim stimuli layout
+build: netlists cosim stimuli layout build/spice/lamcaldac_on_supply.sp
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,10 @@ $(COSIM): rtl/lamcaldac_cosim.sv $(RTL)
 	@command -v iverilog >/dev/null || { echo "error: iverilog not found"; exit 1; }
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ rtl/lamcaldac_cosim.sv $(RTL)
+
+# Macro top with its drivers on vccd, for the start-up bench
+build/spice/lamcaldac_on_supply.sp: spice/lamcaldac.sp benches/supply_drivers.py
+	$(PYTHON) benches/supply_drivers.py $< $@
 
 stimuli:
 	@mkdir -p build/stimuli

@@ -1,4 +1,5 @@
 lamcaldac calibrate: one calibration pass from reset, segment-boundary INL
+.include ../spice/lamcaldac.sp
 .include include/macro.sp
 
 * supply, vccd shares vdda

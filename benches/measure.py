@@ -366,29 +366,34 @@ def calibrate(folder):
     from_codes.run_pass(lambda cell, trim: codes[cell])
     mismatches = sum(a != b for a, b in zip(from_codes.trims[1:], trims[1:]))
 
-    # Trims and INL that the arithmetic predicts from the currents alone
-    offset, reproduced = calibration.fit_sar_offset(before, codes)
+    # INL that the arithmetic predicts from those trims, the currents and the measured step
     moved = [unit for unit in range(1, 16) if trims[unit] != calibration.TRIM_RESET]
     if moved:
         step = np.mean([(later[unit] - before[unit]) / (trims[unit] - calibration.TRIM_RESET) for unit in moved])
     else:
         step = calibration.QUARTERS * calibration.FINE
-    predicted = calibration.Controller()
-    predicted.run_pass(lambda cell, trim: calibration.sar_code(calibration.cell_current(before, step, cell, trim), offset))
     gain = (raw_levels[-2] - raw_levels[0]) / sum(before[1:])
-    shifts = np.array(calibration.boundary_shift(predicted.trims, step))
+    shifts = np.array(calibration.boundary_shift(from_codes.trims, step))
     expected, _ = endpoint_inl(BOUNDARY_CODES, np.array(raw_levels) + gain * shifts)
+
+    # Trims from the currents alone, through a SAR quantiser fitted to the codes.
+    # A code one off near a tie flips the residue chain, so these are printed only.
+    offset, reproduced = calibration.fit_sar_offset(before, codes)
+    from_currents = calibration.Controller()
+    from_currents.run_pass(lambda cell, trim: calibration.sar_code(calibration.cell_current(before, step, cell, trim), offset))
 
     print(f"codes: {' '.join(str(code) for code in codes)}")
     print(f"trims: {' '.join(str(trim) for trim in trims[1:])} (controller)")
     print(f"trims: {' '.join(str(trim) for trim in from_codes.trims[1:])} (arithmetic on the codes)")
-    print(f"trims: {' '.join(str(trim) for trim in predicted.trims[1:])} (arithmetic on the currents)")
+    print(f"trims: {' '.join(str(trim) for trim in from_currents.trims[1:])} (arithmetic on the currents alone)")
     print(f"SAR offset {offset:.3f}, reproducing {reproduced} of 16 codes; trim step {step / calibration.FINE:.3f} fine units")
     print(f"raw INL by boundary: {' '.join(f'{x:+.3f}' for x in raw)}")
     print(f"calibrated INL by boundary: {' '.join(f'{x:+.3f}' for x in after)}")
     print(f"predicted INL by boundary: {' '.join(f'{x:+.3f}' for x in expected)}")
     return {"inl_raw_lsb": np.abs(raw).max(), "inl_lsb": np.abs(after).max(), "inl_predicted_lsb": np.abs(expected).max(),
             "predict_error_lsb": np.abs(np.array(after) - expected).max(), "trim_mismatches": mismatches,
+            "codes_from_currents": reproduced,
+            "trims_from_currents_differ": sum(a != b for a, b in zip(from_currents.trims[1:], trims[1:])),
             "trim_step_fine": step / calibration.FINE}
 
 

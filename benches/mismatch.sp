@@ -1,4 +1,5 @@
 lamcaldac mismatch: SAR codes against cell currents, and spare swaps before trim
+.include ../spice/lamcaldac.sp
 .include include/macro.sp
 
 * supply, vccd shares vdda

@@ -1,7 +1,8 @@
 lamcaldac startup: supply ramp from 0 V with reset held, then code 128
+.include ../build/spice/lamcaldac_on_supply.sp
 .include include/macro.sp
 
-* supply ramps from 0 V in 10 us, vccd with it
+* supply ramps from 0 V in 10 us, vccd and the controller's drivers with it
 vdda vdda 0 pwl(0 0 10u {vdd})
 
 * 10 MHz clock running from the start

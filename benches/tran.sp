@@ -1,4 +1,5 @@
 lamcaldac tran: steps, boundary codes while slots run, power-down and wake
+.include ../spice/lamcaldac.sp
 .include include/macro.sp
 
 * supply, vccd shares vdda

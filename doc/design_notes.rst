@@ -3,8 +3,9 @@ Design notes
 
 Each design failure met while building lamcaldac is kept here with its cause
 and its fix. A limit that is still missed keeps a record of every attempt at it.
-Figures name the bench, corner and seed of the run that made them, and all of
-them come from schematics (no block is drawn yet).
+Figures name the bench, corner and seed of the run that made them. Figures
+before the unit array was drawn come from schematics; later ones say whether
+the array was extracted.
 
 Current sources and steering
 ----------------------------
@@ -52,6 +53,122 @@ Logic PMOS leakage in power-down
    at L = 0.35 um. Some PMOS of ``comparator``, ``cm_source`` and ``ota`` stay
    at 0.15 um, and the whole analog power-down current with them is 0.12 uA
    at ff, 85 C (``tran``), against the 2 uA limit.
+
+One segment for every current that tracks a unit
+------------------------------------------------
+
+Ratioed currents moved with the corner
+   The first unit was one W = 8, L = 4 um device, the binary sources were
+   L = 12 um and the trim sources L = 13 um. Narrow and long devices carry
+   another current per square than the units, so the binary sum missed 15/16
+   of a unit by -1.73% at ss, 85 C, 1.98 V and +1.56% at ff, -40 C, 1.62 V,
+   and the trim step was 3.30 f at ss and 4.36 f at ff. Every source that
+   tracks a unit is now the one segment, an ``nfet_01v8`` of W = 2, L = 4 um:
+   four a unit, three for the trims, four for the bias diode, and the
+   reference cell. The binary weights come from a replica of two units at
+   mean trim through a splitter. ``tracking`` gives a carry error of 0.0065,
+   0.0078 and 0.0212 LSB and a trim step of 3.994, 3.932 and 3.917 f at tt,
+   ss and ff, and 0.0015 to 0.0095 LSB and 3.830 to 4.025 f at the three
+   crossings (nominal devices, schematic).
+
+Segment-sized splitter too noisy
+   A W = 2, L = 4 um device at 0.51 uA showed 2.7% sigma (150 instances, tt,
+   -40 C, seed 5), which would leave the 8 uA weight at about 0.7%. The
+   splitter devices are W = 1, L = 16 um at a segment's current per square
+   (0.91% each), and the 8 and 4 uA weights measure 0.21% and 0.29% against
+   the binary sum (``tracking``, tt, -40 C, samples 1 to 30).
+
+Replica starved by a small PMOS copy
+   With a W = 8, L = 8 um PMOS copy the replica's cascodes sat at 0.05 V, the
+   binary was 2.7% low and the carry error 0.42 LSB (``tracking``, tt). The
+   copy is W = 64, L = 8 um under cascodes.
+
+Binary copy in triode when hot
+   Without cascodes on the copy the carry error was 0.22 LSB at ff, 85 C. A
+   single-diode cascode bias left the diode-side cascode in triode at 85 C
+   (0.063 LSB). Cascodes biased from a stacked pair with a wide top device
+   give 0.021 LSB (``tracking``, ff).
+
+Splitter cascodes at unequal current density
+   The splitter drains sat 15 mV apart and the weights were 0.26% to 0.38%
+   off (``tracking``, tt). There is now one W = 0.5, L = 0.5 um cascode for
+   every four splitter devices.
+
+Trim step of 3.89 f
+   The trim bias diodes ran in weak inversion at 0.59 V of drain voltage
+   against 0.31 V at the trim sources (``tracking``, tt). Cascoding the
+   diodes at a unit's current per micron gives 3.995 f.
+
+Fine unit 2% heavy
+   The cascode over the fine DAC's bias segments was W = 4 um, a third of a
+   unit's current per micron, and the fine unit came to 63.9 nA. It is
+   W = 0.42 um now, and the balance code of a trim-2 cell is 39.1 at tt, 40.5
+   at ss and 39.5 at ff (it was about 37).
+
+Fine DAC DNL at -40 C
+   Doubling the fine DAC's area (W = 3, L = 14 um) still gave 0.64 f at 3
+   sigma (tt, -40 C, samples 1 to 30). W = 2, L = 20 um, at a lower gm/I,
+   gives 0.495 f.
+
+Binary sum against the units with mismatch (open)
+   With mismatch the binary sum has 0.60% sigma against the mean unit (tt,
+   -40 C, samples 1 to 30), because the common replica and its PMOS copy set
+   it. That is over the 0.1 LSB at 3 sigma that the INL budget gives the
+   binary segment. A larger replica and copy are the next step.
+
+Steer cells
+-----------
+
+Binary steer cells with tied-off latches
+   The four binary cells used the unit steer cell with w, t1 and t2 tied low,
+   so 108 transistors never switched but cost time at every step. A binary
+   cell of its own keeps the d latch, the high-crossing drivers and the two
+   output switches (14 transistors). The unit cell went from 49 to 41, and
+   the 20 cells from 980 to 712 transistors.
+
+Keeper latch too slow for d and w
+   A latch of an input gate, an inverter and weak keepers wrote a one slowly,
+   because the input gate's PMOS fought the keeper's NMOS: d crossed
+   mid-supply 3.07 ns after the falling clk edge against 1.07 ns for the
+   clocked-feedback latch (``steer_dev``, tt), and 3.5 ns against 1.86 ns at
+   ss with L = 4 um keepers. The d and w latches keep the clocked feedback.
+   Only t1 and t2 use keepers.
+
+Cross-coupled output drivers
+   Pull-downs gated by the other switch's gate made the rising gate lead, but
+   fought it, and the cascode drain dipped 96 to 147 mV at tt while the ss
+   switching instants moved by up to 5.6 ns (``steer_dev``). The drivers are
+   single gates with a shared header.
+
+Cal return dip
+   With the old NAND drivers the cal gate fell one stage before the returning
+   output gate rose, and the cascode drain dipped 85 to 96 mV at every corner
+   (``steer_dev``). Gating the cal pull-down with gp and gn cuts this to 4 to
+   42 mV, but the opposite swap now dips 56 to 79 mV and a falling d edge up
+   to 105 mV at tt and ss. This is open.
+
+Current probes ringing in the block bench
+   Ideal 0 V sources on the summing nodes made the switch currents ring by
+   4.5 uA at every step, and ``steer_dev`` took 3.5 minutes instead of 8 s.
+   The nodes are held through 100 Ohm with 0.6 pF, and the currents are read
+   across those resistors.
+
+Unit array layout
+-----------------
+
+Metal2 notches on the drain tracks
+   Via pads taller than the 0.26 um drain tracks left 0.1 um notches between
+   two pads of one net, and Magic's full rules found 8 met2.2 errors. The
+   pads are no taller than the track (via1 0.32 x 0.26 um, via2 0.37 x
+   0.28 um) and the tracks are 0.28 um wide.
+
+Planted layout fault not caught
+   The script took the last name from Magic's list of child cells, which is
+   not in the order the cells were made, so the trim cell of another width
+   was never placed and LVS passed. The script now takes the one cell that
+   the generator call adds. Trim widths of 1.8, 1.9 and 2.2 um broke Magic's
+   DRC with the fixed pads, and a build that refuses the fault is no catch,
+   so the fault draws 2.1 um, which LVS finds as a 5% width error.
 
 Output stage
 ------------
@@ -148,6 +265,63 @@ Controller double-clocked in ngspice
 Bracketed nodes in XSPICE instances
    ngspice reads ``code[7]`` in a digital node list as an array index. The
    macro's code pins and its control nets are named without brackets.
+
+Controller bench that could not fail
+   The logic target read failures with a pattern that missed the space in
+   "178600 ns", dropped vvp's status, and took the watchdog's summary for a
+   finished run, so a residue saturated at 12 f gave 711 failures and an exit
+   status of 0. It now keeps vvp's status, stops on the watchdog's line, on a
+   missing summary and on a count of failures that differs from the failures
+   described, and compares each description with the listed misses.
+   ``tests/test_logic.py`` runs it on a clean copy and on two planted copies:
+   the residue saturated at 12 f gives 544 failures, and a watchdog cut to
+   2,000 clocks stops the bench. Both fail ``make logic``.
+
+pd_a low while reset was held
+   Reset cleared the pd synchroniser, so a macro held in reset drew its full
+   current, and a reset during a clock-stopped power-down woke the analog.
+   Reset now sets the whole chain, so pd_a rises as rst_n falls, with or
+   without a clock, and falls six rising edges after release, as after a
+   wake.
+
+SAR bit in two clocks
+   The cal node is reset for half a clock from a falling edge while fine takes
+   the next trial, integrates for one whole clock between rising edges, and is
+   strobed at the next rising edge. cmp is read at the falling edge after it,
+   clear of the steer cells, which switch at falling edges. A two-clock copy
+   of ``sar_dev`` (seed 1) moved the scan crossings by at most 0.05 fine units
+   against the three-clock bit at tt, ss and ff, with 16.7 to 19.3 mV a fine
+   unit on the cal node. A slot is 18 clocks and the start delay 32 clocks.
+
+Slot written at the swap edge
+   With 18-clock slots the decision is written at the edge that swaps to the
+   next slot. The spare's stand-in trim computed from the errors before that
+   edge was wrong for unit 1 after every slot 0, and the controller bench
+   caught it with 127 failures. The stand-in now takes the errors written at
+   that edge.
+
+SAR path still waking at the first strobes (open)
+   Slot 0's strobes fall 3.8 to 4.8 us after pd_a falls. In the two-clock
+   ``sar_dev`` copy (ideal bias step at the wake, seed 1) the cal node is
+   still 0.72, 0.48 and 0.83 fine units low at the first strobe at tt, ss and
+   ff, and within 0.03 f from 5.4 us, because vref_sar and the fine DAC's
+   bias settle in 3.2 and 4.0 us. Only slot 0 after a reset or wake is
+   affected, and only a cell within about 0.4 f of a trial level can take a
+   wrong bit.
+
+Fine DAC dumping current into vref_sar between conversions
+   The controller held sar_rst high with fine code 0 whenever no bit ran, so
+   the cell in the cal path drew about 2.4 uA through the reset switch from
+   vref_sar, its own divider tap (0.76 V at tt in the code-128 fixture). The
+   controller now idles fine at the balance code 40, where the fine DAC
+   cancels the cell, and the code-128 fixture of the small-signal decks does
+   the same.
+
+Tiny time steps at every clock edge
+   Giving the co-simulation's inputs 1 ps of delay, to place the controller's
+   outputs 2 ns after the clk pin, forced a breakpoint 1 ps after every clock
+   crossing. The inputs now take 0.5 ns and the controller 1 ns, which with
+   half of the 1 ns output edge still crosses mid-supply 2 ns after the pin.
 
 Bus ports in xschem netlists
    xschem joins a bus port's bits with commas on the ``.subckt`` line, which

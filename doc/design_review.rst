@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reading and hand calculation. The
 table keeps each finding with its failing case, its severity, the fix that the
 design carries and the run or test that covers it. Findings 1 to 16 come from
-the first review of the plan, and findings 17 to 19 from a second review. A
-finding whose covering part is not built yet names that part, which stands in
-``signoff/pending``.
+the first review of the plan, findings 17 to 19 from a second review, findings
+20 to 41 from a review of the first whole-macro build (by reading its
+netlists, benches and logs, with short runs of single blocks), and findings
+42 to 47 from a review of the revised plan. A finding whose covering part is
+not built yet names that part, which stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +40,8 @@ finding whose covering part is not built yet names that part, which stands in
      - critical
      - A power-down that shorts iref to vssa lets a 16 uA reference on the
        same supply keep flowing.
-     - ``bias`` opens iref with a series switch and pulls the pin to vdda, so
-       the upstream mirror stops. The benches feed iref from a PMOS mirror on
+     - ``bias`` opens the mirror's gate line with a switch and pulls the iref
+       pin to vdda, so the upstream mirror stops. The benches feed iref from a PMOS mirror on
        vdda and count it.
      - ``tran.pd_current_ua`` and ``tran.wake_us``.
    * - 4
@@ -127,7 +129,7 @@ finding whose covering part is not built yet names that part, which stands in
    * - 15
      - minor
      - After reset the first SAR bit falls before the bias has woken.
-     - Calibration starts 64 clocks after reset or wake.
+     - Calibration starts 32 clocks after pd_a falls, after reset or wake.
      - The controller testbench's start-delay count.
    * - 16
      - minor
@@ -159,3 +161,197 @@ finding whose covering part is not built yet names that part, which stands in
        as the Ports table states.
      - ``tran.pd_stopped_ua`` with the clock stopped at that limit, held to
        2 uA by the row ``powerdown_current_clock_stopped``.
+   * - 20
+     - critical
+     - ``make logic`` could not fail: its filter missed the space in "178600
+       ns" and vvp's status was dropped, so a residue saturated at 12 f (711
+       failures) and a bench stopped by its watchdog both passed.
+     - The target keeps vvp's status and fails on the watchdog, a missing
+       summary, a miscounted summary and any failure that is not a listed
+       miss.
+     - ``tests/test_logic.py`` on two planted copies. The logic fault under
+       ``[[fault]]`` comes with the rest of the logic, not built yet.
+   * - 21
+     - critical
+     - A unit split into four W = 2 um segments carries 13 to 19% less
+       current a square, while the bias diode, reference cell, binary sources
+       and trims do not follow, so every carry steps by about 0.85 uA.
+     - One W = 2, L = 4 um segment for every current that tracks a unit, with
+       dummies as instances.
+     - ``tracking`` rows, ``units.spread_pct`` on the extracted array, and
+       every whole-macro bench on the extracted array.
+   * - 22
+     - critical
+     - The folding cascode sits 0.19 V into triode at ff, 85 C, DC gain is 38
+       dB at ff and the static bow 0.21 to 0.43 LSB.
+     - Headroom of 50 mV on every device, DC gain of 55 dB, bow of 0.1 LSB.
+     - ``stage`` rows and ``tran.convert_error_lsb``.
+   * - 23
+     - major
+     - The CMFB sense side carries 65 to 85% of the tail and the output
+       common mode sits 25 to 91 mV above vcm, with 24 to 27 dB of loop gain
+       hot.
+     - CMFB balanced at rest, common mode within 10 mV of vcm, 40 dB of loop
+       gain.
+     - ``stage`` rows and ``loops.cm_pm_deg``.
+   * - 24
+     - major
+     - The binary sum misses 15/16 of a unit by -1.73 to +1.56% over the
+       crossings, 0.24 LSB at every carry.
+     - Binary weights from the unit's segment, carry error within 0.05 LSB.
+     - ``tracking.carry_error_lsb`` at every signed corner, and the crossings
+       table in the design notes.
+   * - 25
+     - major
+     - The trim step is 3.30 f at ss and 4.36 f at ff against the
+       controller's 4 f, so the stand-in errs by 1.4 f.
+     - Trim bias derived from a unit through equal devices, step within 4
+       plus or minus 0.3 f.
+     - ``tracking.trim_step_min_fine`` and ``tracking.trim_step_max_fine``.
+   * - 26
+     - major
+     - CI took 223 CPU-minutes on 8 cores, more than a 2-core machine can run
+       in CI's time.
+     - Leaner steer cells, a SAR bit in two clocks, a 32-clock start delay,
+       shorter stimuli.
+     - The CPU times in the design notes. The 100 CPU-minute budget is not
+       met yet.
+   * - 27
+     - major
+     - An abort restarts the pass at slot 0, so periodic pd or cal_en starve
+       the last units and the REF servo.
+     - Resume at the aborted slot.
+     - Not fixed yet: comes with the rest of the logic and its bench.
+   * - 28
+     - major
+     - pd is ignored while rst_n is low, so a macro held in reset draws 1.1
+       mA.
+     - Reset holds pd_a high.
+     - The controller bench (reset with the clock running, with pd high
+       through the release, and during a clock-stopped power-down) and
+       ``startup``.
+   * - 29
+     - major
+     - The controller is not clock-gated in power-down, about 68 uA from its
+       flops.
+     - Gate the calibration engine and code path with pd_a.
+     - Not fixed yet: comes with the rest of the logic and the flow.
+   * - 30
+     - major
+     - The steer latches close 0.4 to 1.3 ns after the clk pin, leaving 0 to
+       0.3 ns of hold margin, hidden by the bridges' 1 ns delay.
+     - A 2 ns minimum output delay in the flow's constraints, and exactly
+       that delay in the co-simulation.
+     - ``tran.latch_at_rising``. ``flow.hold_slack_ns`` comes with the flow,
+       not built yet.
+   * - 31
+     - major
+     - cal_en reaches most flops unsynchronised.
+     - Synchronise cal_en.
+     - Not fixed yet: comes with the rest of the logic.
+   * - 32
+     - major
+     - Unit errors are kept relative to REF, so after a REF move the stand-in
+       is 2.5 f off.
+     - Store errors as absolute codes.
+     - Not fixed yet: comes with the rest of the logic and the model.
+   * - 33
+     - minor
+     - DM phase margin 58.6 degrees at ss, -40 C, 1.62 V with R and C low.
+     - 60 degrees at every crossing.
+     - ``loops`` at the crossings, in the design notes.
+   * - 34
+     - minor
+     - At -40 C and 3 sigma the fine DAC's DNL is 0.57 to 0.70 f and the 8
+       and 4 uA sources 0.256% and 0.362%.
+     - Fine DAC of W = 2, L = 20 um units, binary weights over 16 and 8
+       splitter devices.
+     - A 30-sample run at tt, -40 C in the design notes (0.495 f, 0.21%,
+       0.29%).
+   * - 35
+     - minor
+     - The code-128 fixture dumps 2.4 uA into vref_sar and the psrr operating
+       point at ss needs the transient fallback.
+     - The controller idles fine at the balance code 40, and the fixture does
+       the same.
+     - ``psrr``, ``noise`` and ``loops`` at every corner.
+   * - 36
+     - critical
+     - One calibration pass makes the transistors' INL worse on both seeds
+       (0.134 and 0.179 LSB raw, 0.212 and 0.214 after), and the row cannot
+       tell a controller that never trims.
+     - ``calibrate`` saves the SAR codes, trims and cell currents and checks
+       them against the calibration arithmetic in ``model/calibration.py``.
+     - Rows ``calibrate_prediction`` and ``calibrate_trims`` on both seeds,
+       and the ten-seed record.
+   * - 37
+     - major
+     - ``wake_trim_held`` reads trims that all sit at the reset code, and the
+       wake is judged against each output's own later mean.
+     - Power-down after five slots, with a row that requires trims off reset,
+       and the wake judged on both outputs against their levels before power-
+       down.
+     - Rows ``trims_moved_before_powerdown``, ``wake_trim_held`` and
+       ``wake``; tests of ``measure.py``.
+   * - 38
+     - major
+     - ``sar_match`` uses one pair of cells a seed.
+     - Every converted cell, worst pair.
+     - ``mismatch.sar_error_fine``; tests of ``measure.py``.
+   * - 39
+     - major
+     - The measurement tests pass with the latch edge moved, FINE doubled, a
+       sign swapped, the swap halved, the last conversion for the first, or
+       the wake on one output.
+     - Known-answer tests that each of those edits fails.
+     - ``tests/test_records.py`` and ``tests/test_measure.py``.
+   * - 40
+     - major
+     - signoff ran calibrate 16 minutes late, and 108 of the steer cells'
+       transistors never switch.
+     - calibrate first in the locked limits, binary steer cells of their own.
+     - The CPU times in the design notes.
+   * - 41
+     - minor
+     - Settling is taken at the next solver point, the dip is judged by
+       nothing and the loop-break method is not stated.
+     - Interpolated crossing, the dip printed, voltage injection at the OTA
+       outputs stated in ``loops``.
+     - Tests of ``measure.py``; ``tran.dip_mv``.
+   * - 42
+     - critical
+     - Binary weights of whole segments sum to 3.75 segments against 3.838
+       for 15/16 of a mean-trim unit, 0.35 LSB at every carry.
+     - A replica of two mean-trim units through a splitter of 64 equal
+       devices.
+     - ``tracking.carry_error_lsb``.
+   * - 43
+     - major
+     - Weights of two and one segments give 0.68% and 0.99% sigma for 8 and 4
+       uA.
+     - 16 and 8 splitter devices under the 8 and 4 uA weights.
+     - The 30-sample run in the design notes.
+   * - 44
+     - major
+     - With undelayed bridges the controller's outputs cross 0.5 ns after the
+       pin edge, so cells switch at the rising edge.
+     - Outputs 2 ns after the pin in the co-simulation, switching instants
+       printed.
+     - ``tran.latch_at_rising`` and ``tran.latch_delay_ns``.
+   * - 45
+     - major
+     - Reset holds pd_a high, and a gated clock would then stop the reset
+       synchroniser.
+     - Synchronisers, pd_a and the register port on the free clock.
+     - The controller bench and ``startup``. Clock gating and the register
+       port come with the rest of the logic.
+   * - 46
+     - minor
+     - A mean of 30 sigmas with ddof 0 reads 0.952 of sigma.
+     - ddof 1 and division by c4(16) = 0.9835.
+     - ``units.spread_pct``.
+   * - 47
+     - minor
+     - The CI budget did not add up at the plan's own caps.
+     - Budget rebuilt from measured figures.
+     - The CPU times in the design notes.

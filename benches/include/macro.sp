@@ -1,7 +1,7 @@
 * whole-macro fixture: supplies, reference mirror, control drivers, macro and loads
-* The deck supplies vdda, clk and the digital stimulus nodes srst, scal, spd and sc7 to sc0.
+* The deck includes the macro's top and supplies vdda, clk and the digital
+* stimulus nodes srst, scal, spd and sc7 to sc0.
 
-.include ../../spice/lamcaldac.sp
 .include ../../spice/lamcaldac_analog.sp
 .include ../../spice/dac_core.sp
 .include ../../spice/output_stage.sp
