@@ -35,7 +35,7 @@ BIT_CLOCKS = 2
 SLOT_CLOCKS = 18
 
 # Clocks of the calibrate bench; measure.py reads the same table
-CALIBRATE = {"raw": 26, "raw_clocks": 2, "enable": 60, "hold": 352, "calibrated": 354, "calibrated_clocks": 2}
+CALIBRATE = {"raw": 26, "raw_clocks": 2, "enable": 72, "hold": 364, "calibrated": 366, "calibrated_clocks": 2}
 
 
 def calibrate():
@@ -56,7 +56,7 @@ def calibrate():
 # power-down comes after five slots have written trims.
 TRAN = {
     "mid_up": 26, "mid_down": 34, "full_up": 50, "full_down": 58, "step_clocks": 8,
-    "enable": 66, "sequence": 100, "pd": 160, "wake": 186, "pd_stopped": 216, "end": 234,
+    "enable": 66, "sequence": 100, "pd": 166, "wake": 192, "pd_stopped": 222, "end": 240,
 }
 SEQUENCE_CODES = [0] + [code for k in range(1, 16) for code in (16 * k - 1, 16 * k)] + [255]
 
@@ -81,7 +81,7 @@ def tran():
     return stimulus
 
 
-MISMATCH = {"zero": 26, "full": 36, "mid": 50, "end": 124}
+MISMATCH = {"zero": 26, "full": 36, "mid": 72, "end": 146}
 
 
 def mismatch():

@@ -7,13 +7,13 @@ vdda vdda 0 {vdd}
 
 * 10 MHz clock, stopped low four rising edges after the second pd
 vclk clkfree 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
-bclk clksource 0 v = time < 21.95e-6 ? v(clkfree) : 0
+bclk clksource 0 v = time < 22.55e-6 ? v(clkfree) : 0
 rclk clksource clk 200
 
 * controls from the stimulus file
 astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0] stimulus
 .model stimulus d_source(input_file="$ROOT/build/stimuli/tran.stim")
-.tran 0.2n 23.4u 0 5n
+.tran 0.2n 24u 0 5n
 
 .control
 save voutp voutn clk vdda#branch xdut.xanalog.sump xdut.xanalog.sumn
@@ -32,8 +32,8 @@ run
 
 * supply currents, the reference mirror included
 meas tran supply_active avg vdda#branch from=10e-6 to=15.5e-6
-meas tran supply_pd avg vdda#branch from=17e-6 to=18.4e-6
-meas tran supply_stopped avg vdda#branch from=22.6e-6 to=23.4e-6
+meas tran supply_pd avg vdda#branch from=17.6e-6 to=19e-6
+meas tran supply_stopped avg vdda#branch from=23.2e-6 to=24e-6
 let active_ma = -supply_active * 1e3
 let pd_current_ua = -supply_pd * 1e6
 let pd_stopped_ua = -supply_stopped * 1e6
@@ -43,15 +43,15 @@ print active_ma pd_current_ua pd_stopped_ua
 let moved = 0
 let changed = 0
 foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran low_before find v(xdut.t1_$unit) at=15.9e-6
-  meas tran high_before find v(xdut.t2_$unit) at=15.9e-6
+  meas tran low_before find v(xdut.t1_$unit) at=16.5e-6
+  meas tran high_before find v(xdut.t2_$unit) at=16.5e-6
   if low_before gt 0.7 or high_before lt 0.7
     let moved = moved + 1
   end
 end
 foreach bit t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7 t1_8 t1_9 t1_10 t1_11 t1_12 t1_13 t1_14 t1_15 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t2_8 t2_9 t2_10 t2_11 t2_12 t2_13 t2_14 t2_15
-  meas tran before find v(xdut.$bit) at=15.9e-6
-  meas tran after find v(xdut.$bit) at=21.4e-6
+  meas tran before find v(xdut.$bit) at=16.5e-6
+  meas tran after find v(xdut.$bit) at=22e-6
   if abs(before - after) gt 0.7
     let changed = changed + 1
   end

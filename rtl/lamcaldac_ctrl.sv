@@ -32,7 +32,9 @@ module lamcaldac_ctrl (
     localparam int FIRST_STROBE = 6;
     localparam int LAST_STROBE  = 16;
     localparam int LAST_PHASE   = 17;
-    localparam logic [4:0] START_COUNT = 5'd31;
+    // The fine DAC's bias gate needs about 6 us to settle after a wake at ss,
+    // -40 C, so calibration waits 64 clocks after pd_a falls
+    localparam logic [5:0] START_COUNT = 6'd63;
 
     typedef logic signed [11:0] value_t;
 
@@ -57,7 +59,7 @@ module lamcaldac_ctrl (
     logic             running;
     logic [3:0]       slot;
     logic [4:0]       phase;
-    logic [4:0]       delay;
+    logic [5:0]       delay;
     logic [5:0]       sar_code;
     logic [15:1][1:0] trim;
     logic [15:1][9:0] unit_error;
@@ -70,7 +72,7 @@ module lamcaldac_ctrl (
     logic             running_next;
     logic [3:0]       slot_next;
     logic [4:0]       phase_next;
-    logic [4:0]       delay_next;
+    logic [5:0]       delay_next;
     logic [15:1][1:0] trim_next;
     logic [15:1][9:0] unit_error_next;
     logic [9:0]       spare_error_next;

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# Results table of the README from a sign-off run
+#
+# Reads each configuration's limits and the values.csv that `signoff run`
+# leaves in build/signoff/NAME/spec/, and prints the README's results table
+# in Markdown. Every bench of the lamcaldac configuration simulates the
+# extracted unit array, so its source is given as such.
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIGS = {
+    "lamcaldac": "schematic, unit array extracted",
+    "unit_array": "extracted",
+}
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    path = Path("signoff") / f"{config}.toml"
+    data = tomllib.loads(path.read_text())
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        rows = tomllib.loads(Path(data["include"]).read_text()).get("spec", []) + rows
+    return rows
+
+
+def pending_keys():
+    keys = {}
+    for line in Path("signoff/pending").read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            keys[key] = reason.strip()
+    return keys
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if row.get("stretch") and "max" not in row and "min" not in row:
+        return "printed (stretch)"
+    parts = [f"at most {row['max']} {unit}" if "max" in row else "", f"at least {row['min']} {unit}" if "min" in row else ""]
+    text = " and ".join(part for part in parts if part)
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def worst(row, values):
+    """The value furthest towards the limit, or the largest where there is none."""
+    if "min" in row and "max" not in row:
+        return min(values, key=lambda item: item[1])
+    return max(values, key=lambda item: item[1] if "max" in row else abs(item[1]))
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: results_table.py RUN", file=sys.stderr)
+        return 2
+    run = argv[1]
+    pending = pending_keys()
+    lines = ["| Row | Figure | Limit | Measured (worst) | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
+    for config, source in CONFIGS.items():
+        csv_path = Path("build/signoff") / config / "spec" / "values.csv"
+        if not csv_path.exists():
+            print(f"results_table.py: {csv_path} is missing", file=sys.stderr)
+            return 1
+        values = {}
+        with csv_path.open() as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+        print(f"read {sum(map(len, values.values()))} values of {config}", file=sys.stderr)
+        for row in rows_of(config):
+            name = row["name"]
+            key = f"{config}:spec:{name}"
+            figure, limit = f"`{row['figure']}`", limit_text(row)
+            if key in pending:
+                lines.append(f"| {name} | {figure} | {limit} | none | | | pending: {pending[key]} |")
+                continue
+            if name not in values:
+                lines.append(f"| {name} | {figure} | {limit} | none | | | not measured in {run} |")
+                continue
+            where, value = worst(row, values[name])
+            missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
+            status = "printed" if "max" not in row and "min" not in row else ("missed" if missed else "met")
+            lines.append(f"| {name} | {figure} | {limit} | {value:.4g} {row.get('unit', '')} | {where} | {source}, {run} | {status} |")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

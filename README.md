@@ -1,6 +1,6 @@
 # lamcaldac
 
-lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for a mixed-signal microcontroller. It runs at 10 MS/s from the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 C) with a full scale of 256 uA, and holds its linearity by background calibration: the fifteen 16 uA unit cells take turns in a current SAR while a spare cell stands in for them at the output, and each unit's two-bit trim is chosen with the residue of the units before it. A folded-cascode fully differential OTA with a class-AB output stage turns the cell currents into 2 mV per LSB across 1 kOhm.
+lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for a mixed-signal microcontroller. It runs at 10 MS/s from the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 C) with a full scale of 256 uA, and holds its linearity by background calibration: the fifteen 16 uA unit cells take turns in a current SAR while a spare cell stands in for them at the output, and each unit's two-bit trim is chosen with the residue of the units before it. A folded-cascode fully differential OTA with a class-AB output stage turns the cell currents into 2 mV per LSB across 1 kOhm. Every current that must track a unit is built from one NMOS segment (W = 2 um, L = 4 um), and the unit array is drawn by a Magic script as an 8 x 8 common-centroid grid inside a dummy ring.
 
 ```
  code[7:0] clk rst_n pd cal_en
@@ -32,40 +32,17 @@ lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for
 
 ## Results
 
-Every row of the specification's locked limits, and the project's own row for power-down with the clock stopped, as measured by a whole `bash .ci/run` on a clean clone of commit 2662208 (its `signoff run` ended SIGNOFF OPEN). The worst value over the corners and seeds listed is shown. Source says whether the figure comes from the schematic, the extracted layout or the model; no block is drawn yet, so every transistor figure is from schematics. A row that is not met or not built stands in `signoff/pending`.
+The table below is written by `doc/results_table.py` from the values of a whole `signoff run` of both configurations, as CI runs it. Every bench of the `lamcaldac` configuration simulates the unit array from its extracted layout and every other block from its schematic. A row that is not built stands in `signoff/pending`.
 
-| Row | Figure | Limit | Measured (worst) | Corners, seeds | Source | Run | Status |
-|---|---|---|---|---|---|---|---|
-| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 14.84 ns at tt_025C_1v80 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
-| settle_full | `tran.settle_full_ns` | at most 80 ns | 50 ns at ss_n40C_1v62 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
-| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2888 LSB at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
-| active_current | `tran.active_ma` | at most 1.8 mA | 1.087 mA at tt_025C_1v80 | tt | schematic | CI run of commit 2662208, bench tran | met |
-| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.1221 uA at ff_085C_1v98 | ff | schematic | CI run of commit 2662208, bench tran | met |
-| wake | `tran.wake_us` | at most 2 us | 1.328 us at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
-| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits at tt_025C_1v80 | ff, ss, tt | schematic | CI run of commit 2662208, bench tran | met |
-| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.6858 LSB/16 at ss_n40C_1v62 sample 2 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench mismatch | met |
-| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.1037 LSB at ss_n40C_1v62 sample 1 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench mismatch | met |
-| supply_rejection | `psrr.diff_db` | at least 40 dB | 59.29 dB at ss_n40C_1v62 sample 2 | ff, ss, tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench psrr | met |
-| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 66.49 deg at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 2662208, bench loops | met |
-| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 76.87 deg at ss_n40C_1v62 | ff, ss, tt | schematic | CI run of commit 2662208, bench loops | met |
-| output_noise | `noise.output_uv` | printed (stretch) | 71 uV at ff_085C_1v98 | ff, ss, tt | schematic | CI run of commit 2662208, bench noise | printed |
-| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.2139 LSB at tt_025C_1v80 sample 2 | tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench calibrate | met |
-| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.1786 LSB at tt_025C_1v80 sample 2 | tt; seeds 1, 2 | schematic | CI run of commit 2662208, bench calibrate | printed |
-| model_inl | `model.inl_lsb` | at most 0.5 LSB | none | | | | pending: the model is not built yet |
-| model_dnl | `model.dnl_lsb` | at most 0.5 LSB | none | | | | pending: the model is not built yet |
-| model_inl_raw | `model.inl_raw_lsb` | printed (stretch) | none | | | | pending: the model is not built yet |
-| model_dnl_raw | `model.dnl_raw_lsb` | printed (stretch) | none | | | | pending: the model is not built yet |
-| model_inl_stretch | `model.inl_lsb` | at most 0.25 LSB (stretch) | none | | | | pending: the model is not built yet |
-| model_sfdr_stretch | `model.sfdr_db` | at least 60 dB (stretch) | none | | | | pending: the model is not built yet |
-| model_agreement | `agree.inl_diff_lsb` | at most 0.15 LSB | none | | | | pending: the agree bench is not built yet |
-| logic_bench | `logic.failures` | at most 0 failures | none | | | | pending: the controller bench against the model's vectors is not built yet |
-| logic_reset | `logic.reset_unknowns` | at most 0 outputs | none | | | | pending: the Icarus reset test of the controller is not built yet |
-| flow_setup | `flow.setup_slack_ns` | at least 0 ns | none | | | | pending: the OpenROAD flow of the controller is not built yet |
-| flow_hold | `flow.hold_slack_ns` | at least 0 ns | none | | | | pending: the OpenROAD flow of the controller is not built yet |
-| flow_violations | `flow.violations` | at most 0 violations | none | | | | pending: the OpenROAD flow of the controller is not built yet |
-| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.1256 uA at ff_085C_1v98 | ff | schematic | CI run of commit 2662208, bench tran | met |
+RESULTS_TABLE
 
-The whole-macro figures come from transients of the transistor-level macro with its controller co-simulated in Icarus. `mismatch.swap_lsb` is taken when the spare first stands in for unit 1, the only swap that happens before any trim is written, so it covers one unit a seed. `noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, since ngspice has no periodic noise analysis and its devices are silent in a transient. The calibration's behavioural model, the agree bench, the controller's bench against the model's vectors and its reset test, the controller's OpenROAD flow, the layout of the unit array and the planted faults are not built yet, and stand in `signoff/pending`.
+`noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. The behavioural model of the calibration, the agree bench, the controller's bench against the model's vectors with its reset test, the controller's OpenROAD flow, the planted fault that moves a figure of the model and the planted fault in the controller are not built yet and stand in `signoff/pending`.
+
+## Calibration on transistors
+
+One calibration pass on transistors does not always lower the INL, and it should not be expected to. The `calibrate` bench saves the SAR codes of the pass, the trims and every cell's current, and checks them against the calibration arithmetic in `model/calibration.py`. The controller's trims equal the trims that the arithmetic picks from the same codes (row `calibrate_trims`), and the calibrated INL at the 17 segment boundaries equals the INL that the arithmetic predicts from those trims, the cell currents and the measured trim step within 0.006 and 0.007 LSB (row `calibrate_prediction`, run CALIBRATE_RUN).
+
+Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it. The binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the raw INL is 0.083 LSB and the calibrated INL 0.135 LSB. With the binary segment set to exactly 15/16 of the mean unit the same trims would give 0.125 LSB, the chain's own floor, against 0.101 LSB raw, so a die that is already better than the floor cannot gain. On seed 2 the raw INL is 0.200 LSB and the calibrated 0.199 LSB. With an exact binary segment the pass would take 0.247 LSB down to 0.132 LSB, but the binary sum is 1.06 fine units (0.43%) below 15/16 of the mean unit and that error stays. The binary sum's mismatch against the units is 0.60% sigma (30 samples at tt, -40 C), set by the common replica and its copy, and is open in the design notes. The trims that the arithmetic would pick from the currents alone, through a SAR quantiser fitted to the codes, differ in 6 and 7 units, because one code off near a tie moves the residue by a quarter step and flips later ties. That figure is printed (`calibrate.trims_from_currents_differ`), while `mismatch.sar_error_fine` holds the codes to the currents within two fine units.
 
 ## Ports
 
@@ -74,14 +51,14 @@ The whole-macro figures come from transients of the transistor-level macro with 
 | vdda, vssa | supply | Analog 1.8 V |
 | vccd, vssd | supply | Controller 1.8 V, the same domain as vdda |
 | clk | in | 10 MHz conversion clock |
-| rst_n | in | Asynchronous reset, active low, released synchronously |
+| rst_n | in | Asynchronous reset, active low, released synchronously. While it is low the analog part is powered down, whatever pd is. |
 | code[7:0] | in | Sample, registered on the rising edge of clk |
 | pd | in | Power-down request, asynchronous. clk must keep running for four rising edges after pd rises, and may then stop low; pd_a is asserted on the fourth edge. Trims, unit errors, REF and the rotation state are kept. |
 | cal_en | in | Background calibration enable, sampled on the rising edge of clk |
 | iref | in | 16 uA reference current sunk by the macro, opened and pulled to vdda in power-down |
 | voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV, about vcm = vdda/2 |
 
-The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. After reset the controller waits 64 clocks, measures the spare and sets REF from it. After a wake it waits 64 clocks again but keeps its REF.
+The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 32 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
 
 ## Using the design
 
@@ -90,9 +67,12 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | Command | What it does |
 |---|---|
 | `make` | Builds everything from source (netlists from xschem, the co-simulated controller, the bench stimuli) and runs the whole macro at the typical corner, printing its figures |
-| `make test` | Everything that CI runs: the build, the measurement tests, the controller testbench and `signoff run signoff/lamcaldac.toml` |
+| `make test` | Everything that CI runs: the build, the Python tests, the controller testbench, and `signoff run` on `signoff/unit_array.toml` and `signoff/lamcaldac.toml` |
 | `make netlists` | Netlists every leaf cell into `build/xschem/` |
+| `make layout` | Draws the unit array with `layout/unit_array.tcl` into `build/layout/unit_array.gds` |
+| `make logic` | Runs the controller testbench; it fails on a failing case that is not a listed miss, its watchdog, a missing summary or an error from vvp |
+| `make seeds` | Runs `mismatch` and `calibrate` at ten mismatch seeds at tt and `mismatch` at ten seeds at ss, outside CI |
 | `make sim BENCH=tran CORNER=ss_n40C_1v62` | One bench at one corner |
 | `make signoff` | The whole sign-off run |
 
-The benches are `tran`, `mismatch`, `calibrate`, `psrr`, `noise` and `loops` in `benches/`. `benches/measure.py` turns their waveforms into figures, and `benches/stimulus.py` writes the control stimuli that the whole-macro benches read. Leaf cells are in `xschem/`, the levels above them in `spice/`, and the controller in `rtl/`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `tran`, `mismatch`, `calibrate`, `startup`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
