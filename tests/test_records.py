@@ -214,7 +214,7 @@ def test_calibrate_without_a_record_fails(tmp_path):
 
 
 def test_calibrate_without_a_finished_pass_fails(tmp_path):
-    records.calibrate_record(tmp_path, unit_currents(), 3.9 * FINE, pass_end=36e-6)
+    records.calibrate_record(tmp_path, unit_currents(), 3.9 * FINE, pass_end=36.8e-6)
     with pytest.raises(measure.MeasureError, match="pass"):
         measure.calibrate(str(tmp_path))
 
