@@ -201,12 +201,47 @@ Outputs latched low at ss
    The LVT clamp needed too much gate voltage when cold. The clamp tap was
    raised to 0.47 vdda and the top current cut from 6 to 5.5 units.
 
-Folding cascode in triode at ff
-   With a 64 um output PMOS the node above the folding cascode came within
-   0.1 V of the folding node. The output PMOS is 40.8 um now, which runs at ff,
-   but there the output common mode sits about 100 mV above vcm, the
-   transimpedance is 8% low and the static linearity error of the stage alone
-   is 0.24 LSB (``ota_dev``, ff). This is open.
+Folding cascode in triode and a gain of 38 dB at ff
+   The output PMOS gate sat on the folding cascode's drain, so the top source
+   and the cascode had to fit inside the output device's source-gate voltage,
+   about 0.35 V at ff, 85 C, and the LVT PMOS gave a gm/gds of only 7 to 20.
+   The top sources and folding cascodes are standard-Vt PMOS now and the
+   output PMOS (80/0.5 um) runs at a high overdrive. ``stage`` gives a margin
+   of 115, 80 and 94 mV, a loaded gain of 68.7, 69.9 and 64.3 dB and a bow of
+   0.0011, 0.0021 and 0.0014 LSB at tt, ss and ff (schematic, unit array
+   extracted).
+
+Tails and CMFB tail in triode at ss
+   A segment on vbn needs about 0.25 V, and at ss, 1.62 V, -40 C the tails
+   only have vcm less the input pair's gate-source voltage, about 0.2 V. The
+   tails, bottom sources and CMFB tail run from a local low-vdsat gate, vbl,
+   at L = 2 um (``stage``, ss: 80 mV of margin).
+
+CMFB reference side carrying 15 to 35% of the tail
+   The top current was a fixed multiple of a unit, so every mirror error
+   landed in the CMFB pair. The top sources now copy a quarter-size replica of
+   what a folding node sinks, with the input replicas' gates on the inputs.
+   The pair is within -7.6 to +2.1% of balance and the output common mode
+   within -3.4 to +1.3 mV of vcm over the corners and crossings (block
+   harness with ideal array sinks), and ``stage.cm_offset_mv`` is -1.4, +1.27
+   and -3.37 mV at tt, ss and ff.
+
+OTA currents 15% high with the segment bias
+   Sources drawn as W = 8 um fingers carry 14.8% more current per width than
+   the W = 2 um segment that now sets vbn. Every source on vbn is drawn in
+   2 um fingers, and cm_source gives 130.5 uA, half of the array's full scale
+   (``ota_dev``, ff).
+
+Differential phase margin of 46 degrees at ss with R and C low
+   The wider folding devices loaded the folding node. The Miller capacitors
+   are 22.5 um squares with 3.5 kOhm in series. ``loops`` gives 83.4 and 72.7
+   degrees at ss and ff, and the block harness 65.8 degrees or more at every
+   crossing.
+
+Full-scale settling of 68.5 ns at ss in the block bench (open)
+   The larger Miller capacitors leave ``ota_dev`` settling in 47.7, 68.5 and
+   49.6 ns at tt, ss and ff against the plan's 53 ns (80 ns limit). The whole
+   macro settles in 49.4 ns at tt and 50.5 ns at ff (``tran``).
 
 Supply rejection of 39 dB at ss from the bench's reference
    ``psrr.diff_db`` was 39.1 dB at ss on seed 2 (46.5 to 62 dB elsewhere).
@@ -226,6 +261,47 @@ Operating point of the small-signal decks at ss
    fallback. A nodeset on the comparator's output latch did not change that.
    The figures agree with the neighbouring corners (59.3 to 62.8 dB), but the
    node that resists convergence is not found yet. This is open.
+
+Calibration on transistors
+--------------------------
+
+One pass worsening INL on a good die
+   The first build's pass took the raw INL of 0.134 and 0.179 LSB to 0.212
+   and 0.214 LSB. ``calibrate`` now saves the SAR codes of the pass, the trims
+   and the cell currents. On the one-segment array (``calibrate``, tt, seeds 1
+   and 2, schematic with the unit array extracted) the controller's trims
+   equal the trims that ``model/calibration.py`` picks from the same codes,
+   and the calibrated boundary INL equals the arithmetic's prediction from
+   those trims and the cell currents within 0.006 and 0.007 LSB, so neither
+   the circuit, the controller nor the measurement is at fault. Two terms set
+   the result. The residue chain leaves each boundary within half a step
+   (0.125 LSB) plus the carried SAR errors: seed 1 goes from 0.083 to 0.135
+   LSB, and with the binary segment at exactly 15/16 of the mean unit the same
+   trims give 0.125 LSB against 0.101 LSB raw. The binary segment is not
+   trimmed: on seed 2 it sits 1.06 fine units below 15/16 of the mean unit,
+   so the pass leaves 0.199 LSB where an exact binary segment would have gone
+   from 0.247 to 0.132 LSB.
+
+Trims from the currents alone
+   Fed with the cell currents through a SAR quantiser fitted to the codes,
+   the arithmetic reproduces 15 of the 16 codes on both seeds, but its trims
+   differ from the controller's in 6 and 7 units. Nominal units sit near an
+   error of 2 fine units, where the residue meets a tie every other unit, so
+   one code off moves the residue by a quarter step and flips the later ties.
+   The row therefore takes the trims from the observed codes and the INL from
+   the currents, and ``mismatch.sar_error_fine`` holds the codes to the
+   currents.
+
+First conversion after a wake wrong at ss
+   With a 32-clock start delay, slot 0 measured the spare 6 and 16 codes high
+   at ss, -40 C (``mismatch``, seeds 1 and 2, 12.75 fine units of SAR error),
+   while the next slots matched their currents. The fine DAC's bias gate,
+   about 29 pF of W = 2, L = 20 um PMOS units, is pulled to vdda in
+   power-down and recharged by 1.5 uA of bias, and ``sar_dev`` at ss did not
+   see it settle within its window. The start delay is 64 clocks after pd_a
+   falls again, which puts slot 0's strobes about 7 us after the wake, where
+   the slots after slot 0 already matched. A faster wake of the fine DAC's
+   bias would let the delay shrink.
 
 Measurement path
 ----------------
@@ -291,7 +367,7 @@ SAR bit in two clocks
    clear of the steer cells, which switch at falling edges. A two-clock copy
    of ``sar_dev`` (seed 1) moved the scan crossings by at most 0.05 fine units
    against the three-clock bit at tt, ss and ff, with 16.7 to 19.3 mV a fine
-   unit on the cal node. A slot is 18 clocks and the start delay 32 clocks.
+   unit on the cal node. A slot is 18 clocks.
 
 Slot written at the swap edge
    With 18-clock slots the decision is written at the edge that swaps to the
@@ -305,9 +381,9 @@ SAR path still waking at the first strobes (open)
    ``sar_dev`` copy (ideal bias step at the wake, seed 1) the cal node is
    still 0.72, 0.48 and 0.83 fine units low at the first strobe at tt, ss and
    ff, and within 0.03 f from 5.4 us, because vref_sar and the fine DAC's
-   bias settle in 3.2 and 4.0 us. Only slot 0 after a reset or wake is
-   affected, and only a cell within about 0.4 f of a trial level can take a
-   wrong bit.
+   bias settle in 3.2 and 4.0 us. With the fine DAC rebuilt for 0.5 f of DNL
+   the wake grew longer still, and the delay went back to 64 clocks (see
+   "First conversion after a wake wrong at ss").
 
 Fine DAC dumping current into vref_sar between conversions
    The controller held sar_rst high with fine code 0 whenever no bit ran, so
