@@ -259,8 +259,12 @@ Operating point of the small-signal decks at ss
    At ss, 1.62 V, -40 C the DC operating point of ``psrr`` fails gmin and
    source stepping, and ngspice converges only through its transient
    fallback. A nodeset on the comparator's output latch did not change that.
-   The figures agree with the neighbouring corners (59.3 to 62.8 dB), but the
-   node that resists convergence is not found yet. This is open.
+   The figures agreed with the neighbouring corners (59.3 to 62.8 dB). The
+   cause was the code-128 fixture, which held the SAR in reset with fine code
+   0, so the cell in the cal path pulled vref_sar down through the reset
+   switch. With the fine DAC at its idle code 40, as the controller now idles
+   it, ``psrr``, ``noise``, ``loops`` and ``stage`` reach their operating
+   points directly at ss, -40 C, 1.62 V and at ff, 85 C, 1.98 V.
 
 Calibration on transistors
 --------------------------
@@ -325,6 +329,27 @@ Comparator loading the cal node
 vref_sar discharging in power-down
    Half of the vref_sar decoupling tied to vdda drew 0.44 uA at tt. All of it
    goes to vssa now, with the divider opened at the top.
+
+Start-up
+--------
+
+Supply ramp too slow to simulate in CI (open)
+   ``startup`` ramps vdda from 0 V in 10 us with clk running and rst_n low,
+   with the controller's drivers following vccd through a generated copy of
+   the macro's top (``benches/supply_drivers.py``). At tt it had not finished
+   14 us of simulated time after 30 minutes, with about 2,000 time points a
+   microsecond at about 50 ms each during the ramp, and a charge floor of
+   ``chgtol=1e-12`` did not bring it under 21 minutes either (both runs
+   stopped, one thread each). The row stands in ``signoff/pending`` and the
+   bench is not run in CI until a cheaper start-up bench of the same circuit
+   exists.
+
+Drivers that follow the supply
+   Fixed 1.8 V drivers would forward-bias the steer latches' input junctions
+   while vdda ramps, which real drivers on the same supply cannot do. Scaling
+   all 78 drivers by vccd with behavioural sources made the transient part of
+   a 4 us ``tran`` run about 60% longer (219 s against 137 s at tt), so only
+   the start-up bench uses them.
 
 Controller and co-simulation
 ----------------------------
@@ -402,6 +427,106 @@ Tiny time steps at every clock edge
 Bus ports in xschem netlists
    xschem joins a bus port's bits with commas on the ``.subckt`` line, which
    ngspice takes as one node. The build splits them after netlisting.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow, on the one-segment array with the rebuilt
+output stage (the circuits of commit 72bf760; ``signoff sim`` with ``--at`` for
+supply and temperature, and a copy of the configuration with the passives'
+corners swapped for the last two columns). All figures are from schematics
+with the unit array extracted, nominal devices, and name the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss, 1.98 V, 85 C
+     - ff, 1.62 V, -40 C
+     - ff, 1.62 V, 85 C
+     - ss, R and C low
+     - ff, R and C high
+   * - carry error, LSB (``tracking``)
+     - 0.0089
+     - 0.0244
+     - 0.0107
+     - 0.0322
+     - 0.0013
+   * - trim step, f (``tracking``)
+     - 4.026 to 4.027
+     - 3.953 to 3.954
+     - 3.831 to 3.832
+     - 3.934 to 3.935
+     - 3.918 to 3.919
+   * - DM / CM phase margin, deg (``loops``)
+     - 85.7 / 83.7
+     - 70.8 / 72.5
+     - 69.8 / 73.1
+     - 68.1 / 69.7
+     - 87.3 / 84.4
+   * - bow, LSB (``stage``)
+     - 0.0029
+     - 0.0015
+     - 0.0023
+     - 0.0020
+     - 0.0029
+   * - DC gain, dB (``stage``)
+     - 68.9
+     - 67.6
+     - 61.9
+     - 68.7
+     - 65.3
+   * - common-mode offset, mV (``stage``)
+     - -0.25
+     - -2.36
+     - -3.0
+     - +1.31
+     - -3.37
+   * - common-mode loop gain, dB (``stage``)
+     - 77.6
+     - 79.3
+     - 75.2
+     - 80.2
+     - 75.9
+   * - smallest vds - vdsat, mV (``stage``)
+     - 134.3
+     - 92.8
+     - 70.7
+     - 77.9
+     - 93.5
+   * - SAR crossing of a balanced cell, f (``sar_dev``)
+     - 39.18
+     - 40.09
+     - 38.55
+     - 41.25
+     - 37.92
+   * - preamplifier gain (``sar_dev``)
+     - 57.9
+     - 55.0
+     - 35.6
+     - 54.1
+     - 54.3
+   * - worst cascode-drain dip at a switch edge, mV (``steer_dev``)
+     - -105
+     - -120
+     - -94
+     - -105
+     - -94
+
+Every row that the specification and the project hold at the signed corners
+also holds at these crossings. ``sar_dev`` reports one failure at every
+crossing, as at the signed corners: the fine DAC's bias gate does not settle
+within the bench's wake window (see "First conversion after a wake wrong at
+ss"). That is covered in the whole macro by the 64-clock start delay. The
+steer cell's switching dip is open under "Cal return dip".
+
+Ten mismatch seeds
+------------------
+
+``make seeds`` runs ``mismatch`` and ``calibrate`` at ten seeds at tt and
+``mismatch`` at ten seeds at ss. It has not been run on the one-segment array
+yet, so no ten-seed figures are recorded here.
 
 Simulation time
 ---------------

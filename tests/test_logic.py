@@ -48,19 +48,14 @@ def test_clean_copy_passes(tmp_path):
     assert "listed misses" in output
 
 
-@pytest.mark.parametrize("patch", SLIPS, ids=lambda patch: patch.stem)
-def test_arithmetic_slip_fails(tmp_path, patch):
+PLANTED = [(patch, "error: the controller bench failed the cases above, which are not listed misses") for patch in SLIPS]
+PLANTED += [(patch, "error: the controller bench was stopped by its watchdog") for patch in WATCHDOGS]
+
+
+@pytest.mark.parametrize("patch, message", PLANTED, ids=lambda item: getattr(item, "stem", ""))
+def test_planted_copy_fails(tmp_path, patch, message):
     folder = project_copy(tmp_path)
     apply_patch(folder, patch)
     status, output = run_logic(folder)
     assert status != 0, output
-    assert "error: the controller bench failed the cases above, which are not listed misses" in output
-
-
-@pytest.mark.parametrize("patch", WATCHDOGS, ids=lambda patch: patch.stem)
-def test_watchdog_stop_fails(tmp_path, patch):
-    folder = project_copy(tmp_path)
-    apply_patch(folder, patch)
-    status, output = run_logic(folder)
-    assert status != 0, output
-    assert "error: the controller bench was stopped by its watchdog" in output
+    assert message in output

@@ -1,6 +1,6 @@
 # lamcaldac
 
-lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for a mixed-signal microcontroller. It runs at 10 MS/s from the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 C) with a full scale of 256 uA, and holds its linearity by background calibration: the fifteen 16 uA unit cells take turns in a current SAR while a spare cell stands in for them at the output, and each unit's two-bit trim is chosen with the residue of the units before it. A folded-cascode fully differential OTA with a class-AB output stage turns the cell currents into 2 mV per LSB across 1 kOhm. Every current that must track a unit is built from one NMOS segment (W = 2 um, L = 4 um), and the unit array is drawn by a Magic script as an 8 x 8 common-centroid grid inside a dummy ring.
+lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for a mixed-signal microcontroller. It runs at 10 MS/s from the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 C) with a full scale of 256 uA (261 uA at tt from a 16 uA reference, because the bias diode copies a unit's main source and the trims add to it), and holds its linearity by background calibration: the fifteen 16 uA unit cells take turns in a current SAR while a spare cell stands in for them at the output, and each unit's two-bit trim is chosen with the residue of the units before it. A folded-cascode fully differential OTA with a class-AB output stage turns the cell currents into 2 mV per LSB across 1 kOhm. Every current that must track a unit is built from one NMOS segment (W = 2 um, L = 4 um), and the unit array is drawn by a Magic script as an 8 x 8 common-centroid grid inside a dummy ring.
 
 ```
  code[7:0] clk rst_n pd cal_en
