@@ -273,28 +273,27 @@ One pass worsening INL on a good die
    The first build's pass took the raw INL of 0.134 and 0.179 LSB to 0.212
    and 0.214 LSB. ``calibrate`` now saves the SAR codes of the pass, the trims
    and the cell currents. On the one-segment array (``calibrate``, tt, seeds 1
-   and 2, schematic with the unit array extracted) the controller's trims
-   equal the trims that ``model/calibration.py`` picks from the same codes,
-   and the calibrated boundary INL equals the arithmetic's prediction from
-   those trims and the cell currents within 0.006 and 0.007 LSB, so neither
-   the circuit, the controller nor the measurement is at fault. Two terms set
-   the result. The residue chain leaves each boundary within half a step
-   (0.125 LSB) plus the carried SAR errors: seed 1 goes from 0.083 to 0.135
-   LSB, and with the binary segment at exactly 15/16 of the mean unit the same
-   trims give 0.125 LSB against 0.101 LSB raw. The binary segment is not
-   trimmed: on seed 2 it sits 1.06 fine units below 15/16 of the mean unit,
-   so the pass leaves 0.199 LSB where an exact binary segment would have gone
-   from 0.247 to 0.132 LSB.
+   and 2, schematic with the unit array extracted, CI run of commit 895e083)
+   the controller's trims equal the trims that ``model/calibration.py`` picks
+   from the same codes, and the calibrated boundary INL equals the
+   arithmetic's prediction from those trims and the cell currents within
+   0.016 and 0.014 LSB (0.003 and 0.006 LSB with each unit's own step), so
+   neither the circuit, the controller nor the measurement is at fault. Two
+   terms set the result. The residue chain leaves each boundary within half a
+   step (0.125 LSB) plus the carried SAR errors: seed 1 goes from 0.083 to
+   0.134 LSB, and with the binary segment at exactly 15/16 of the mean unit
+   the same trims give 0.131 LSB against 0.100 LSB raw. The binary segment is
+   not trimmed, and sits 1.47 and -1.06 fine units off 15/16 of the mean unit
+   on the two seeds. Seed 2 goes from 0.200 to 0.157 LSB.
 
 Trims from the currents alone
    Fed with the cell currents through a SAR quantiser fitted to the codes,
-   the arithmetic reproduces 15 of the 16 codes on both seeds, but its trims
-   differ from the controller's in 6 and 7 units. Nominal units sit near an
-   error of 2 fine units, where the residue meets a tie every other unit, so
-   one code off moves the residue by a quarter step and flips the later ties.
-   The row therefore takes the trims from the observed codes and the INL from
-   the currents, and ``mismatch.sar_error_fine`` holds the codes to the
-   currents.
+   the arithmetic reproduces 16 and 15 of the 16 codes, and its trims differ
+   from the controller's in 0 and 4 units. Nominal units sit near an error of
+   2 fine units, where the residue meets a tie every other unit, so one code
+   off moves the residue by a quarter step and flips the later ties. The row
+   therefore takes the trims from the observed codes and the INL from the
+   currents, and ``mismatch.sar_error_fine`` holds the codes to the currents.
 
 First conversion after a wake wrong at ss
    With a 32-clock start delay, slot 0 measured the spare 6 and 16 codes high
@@ -531,9 +530,9 @@ yet, so no ten-seed figures are recorded here.
 Simulation time
 ---------------
 
-A whole-macro transient takes about 32 ms a time point with about 1,050 time
+In the first build a whole-macro transient took about 32 ms a time point with about 1,050 time
 points per simulated microsecond at tt (2 us of the ``tran`` deck, one
-thread), and ngspice spends about 66 s expanding the kit's subcircuits before
+thread), and ngspice spent about 66 s expanding the kit's subcircuits before
 it starts. ``.option klu`` cut the transient part by about 12%. Raising
 ``trtol`` to 10 changed nothing, ``method=gear`` added 30% more time points,
 and ``reltol=2e-3`` removed 17% of them. A charge floor of ``chgtol=1e-12``
@@ -546,56 +545,59 @@ default tolerances with KLU.
 CPU time of each bench
 ----------------------
 
-Each figure is the time of one ngspice run (one thread) in a whole
-``signoff run`` on 8 cores, from its deck's start to its log's end, in the CI
-runs of commits c232a75, 1d623c1 and 2662208. Where they differ much, the range is given.
+Each figure is the wall time of one ngspice run (one thread) from its deck to
+the end of its log in the CI run of commit 895e083, ``time bash .ci/run`` on
+a clean clone with 8 cores: 51.2 minutes of wall time and 288.7 CPU-minutes
+(user), against the 30 minutes and 100 CPU-minutes aimed at. Both budgets are
+missed.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - tt
-     - ss
-     - ff
+     - Runs
+     - Seconds a run
+     - CPU-minutes in all
+   * - ``calibrate``
+     - 40.1 us transient
+     - 2
+     - 2,833
+     - 94
+   * - ``mismatch``
+     - 14.6 us transient
+     - 6
+     - 967 to 1,056
+     - 100
    * - ``tran``
-     - 23.5 us transient
-     - 571 s
-     - 613 s
-     - 555 s
-   * - ``mismatch``, each seed
-     - 14.8 us transient
-     - 472 to 497 s
-     - 493 to 512 s
-     - 465 s
-   * - ``calibrate``, each seed
-     - 49.2 us transient
-     - 1,438 s, and 1,932 to 2,185 s when it ran beside the other benches
-     -
-     -
-   * - ``psrr``, each seed
+     - 24 us transient
+     - 3
+     - 1,387 to 1,467
+     - 72
+   * - ``stage``
+     - operating points and .ac
+     - 3
+     - 151 to 389
+     - 13
+   * - ``loops``, ``psrr``, ``noise``, ``tracking``
+     - .ac, .noise, operating points
+     - 15
+     - 4 to 66
+     - 6
+   * - the planted fault (``loops``)
      - .ac
-     - 7 to 13 s
-     - 19 to 54 s
-     - 9 s
-   * - ``loops``
-     - .ac of two macro copies
-     - 30 s
-     - 21 s
-     - 23 s
-   * - ``noise``
-     - .noise
-     - 8 s
-     - 7 s
-     - 6 s
+     - 3
+     - about 65
+     - 3
 
-Every run spends about a minute expanding the kit's subcircuits first. The
-``tran`` and ``mismatch`` runs exceed the 5-minute budget of an ordinary bench,
-because a whole-macro time point costs about 30 ms on about 1,500 transistors
-(980 of them in the 20 steer cells) and the controller's edges keep the time
-step near 1 ns. ``calibrate`` needs one reset, a 64-clock start delay and a
-whole pass of 16 slots of 24 clocks, so it cannot be shorter than about 45 us
-of simulated time. The sign-off run took 1,982 s, 2,688 s and 2,769 s (33 to 46 minutes) in three
-CI runs on 8 cores, and the whole CI about 2 minutes more, over the 30 minutes
-aimed at, because ``calibrate`` alone takes 24 to 36 minutes depending on what
-runs beside it.
+A whole-macro time point now costs about 50 ms, against 30 ms in the first
+build, although the steer cells lost 268 transistors: the extracted unit
+array brings about 750 capacitors and its own nodes, the binary array about
+85 more transistors, and the output stage wider devices. The SAR bit in two
+clocks puts a strobe, and a comparator regeneration, every 200 ns while slots
+run. On a machine with 2 cores the same benches would take about 145
+minutes, over CI's 2-hour limit. The next levers are a whole-macro deck with
+fewer slots running (the mismatch bench needs only four cells converted), a
+clock source without breakpoints, and a cheaper fixture for the cells that a
+bench does not watch.
+

@@ -77,7 +77,8 @@ def main(argv):
                 lines.append(f"| {name} | {figure} | {limit} | none | | | pending: {pending[key]} |")
                 continue
             if name not in values:
-                lines.append(f"| {name} | {figure} | {limit} | none | | | not measured in {run} |")
+                bench = row["figure"].split(".")[0]
+                lines.append(f"| {name} | {figure} | {limit} | none | | | not built: there is no {bench} bench yet |")
                 continue
             where, value = worst(row, values[name])
             missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])

@@ -34,15 +34,61 @@ lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for
 
 The table below is written by `doc/results_table.py` from the values of a whole `signoff run` of both configurations, as CI runs it. Every bench of the `lamcaldac` configuration simulates the unit array from its extracted layout and every other block from its schematic. A row that is not built stands in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Measured (worst) | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.1573 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.2 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | printed |
+| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 16.74 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| settle_full | `tran.settle_full_ns` | at most 80 ns | 71.18 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2221 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| active_current | `tran.active_ma` | at most 1.8 mA | 1.158 mA | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.3188 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| wake | `tran.wake_us` | at most 2 us | 1.22 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| startup | `startup.settle_us` | at most 2 us | none | | | pending: benches/startup.sp (10 us supply ramp of the whole macro with its drivers on vccd) had not finished after 30 minutes at tt, about 2,000 time points a microsecond at 50 ms each, so it is not run in CI until a cheaper start-up bench of the same circuit exists |
+| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.919 LSB/16 | ss_n40C_1v62 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.1836 LSB | ss_n40C_1v62 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| supply_rejection | `psrr.diff_db` | at least 40 dB | 52.17 dB | ss_n40C_1v62 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 72.69 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 75.56 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| output_noise | `noise.output_uv` | printed (stretch) | 99.25 uV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | printed |
+| model_inl | `model.inl_lsb` | at most 0.5 LSB | none | | | pending: the model is not built yet |
+| model_dnl | `model.dnl_lsb` | at most 0.5 LSB | none | | | pending: the model is not built yet |
+| model_inl_raw | `model.inl_raw_lsb` | printed (stretch) | none | | | not built: there is no model bench yet |
+| model_dnl_raw | `model.dnl_raw_lsb` | printed (stretch) | none | | | not built: there is no model bench yet |
+| model_inl_stretch | `model.inl_lsb` | at most 0.25 LSB (stretch) | none | | | not built: there is no model bench yet |
+| model_sfdr_stretch | `model.sfdr_db` | at least 60 dB (stretch) | none | | | not built: there is no model bench yet |
+| model_agreement | `agree.inl_diff_lsb` | at most 0.15 LSB | none | | | pending: the agree bench is not built yet |
+| logic_bench | `logic.failures` | at most 0 failures | none | | | pending: the controller bench against the model's vectors is not built yet |
+| logic_reset | `logic.reset_unknowns` | at most 0 outputs | none | | | pending: the Icarus reset test of the controller is not built yet |
+| flow_setup | `flow.setup_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
+| flow_violations | `flow.violations` | at most 0 violations | none | | | pending: the OpenROAD flow of the controller is not built yet |
+| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.3958 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| calibrate_prediction | `calibrate.predict_error_lsb` | at most 0.05 LSB | 0.01605 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| calibrate_trims | `calibrate.trim_mismatches` | at most 0 units | 0 units | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| trims_moved_before_powerdown | `tran.trims_moved` | at least 1 units | 1 units | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| latch_at_rising_edge | `tran.latch_at_rising` | at most 0 switchings | 0 switchings | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| carry_error | `tracking.carry_error_lsb` | at most 0.05 LSB | 0.03219 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| trim_step_min | `tracking.trim_step_min_fine` | at least 3.7 f | 3.918 f | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| trim_step_max | `tracking.trim_step_max_fine` | at most 4.3 f | 3.997 f | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| stage_bow | `stage.bow_lsb` | at most 0.1 LSB | 0.0021 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| stage_dc_gain | `stage.dc_gain_db` | at least 55 dB | 64.34 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| stage_cm_offset_min | `stage.cm_offset_mv` | at least -10 mV | -3.37 mV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| stage_cm_offset_max | `stage.cm_offset_mv` | at most 10 mV | 1.27 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| stage_cm_loop | `stage.cm_loop_db` | at least 40 dB | 76.77 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| stage_margin | `stage.margin_mv` | at least 50 mV | 80.3 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
+| unit_match | `units.spread_pct` | at most 0.6 % | 0.4563 % | tt_025C_1v80, mean of 30 samples | extracted, CI run of commit 895e083 | met |
 
 `noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. The behavioural model of the calibration, the agree bench, the controller's bench against the model's vectors with its reset test, the controller's OpenROAD flow, the planted fault that moves a figure of the model and the planted fault in the controller are not built yet and stand in `signoff/pending`.
 
 ## Calibration on transistors
 
-One calibration pass on transistors does not always lower the INL, and it should not be expected to. The `calibrate` bench saves the SAR codes of the pass, the trims and every cell's current, and checks them against the calibration arithmetic in `model/calibration.py`. The controller's trims equal the trims that the arithmetic picks from the same codes (row `calibrate_trims`), and the calibrated INL at the 17 segment boundaries equals the INL that the arithmetic predicts from those trims, the cell currents and the measured trim step within 0.006 and 0.007 LSB (row `calibrate_prediction`, run CALIBRATE_RUN).
+One calibration pass on transistors does not always lower the INL, and it should not be expected to. The `calibrate` bench saves the SAR codes of the pass, the trims and every cell's current, and checks them against the calibration arithmetic in `model/calibration.py`. The controller's trims equal the trims that the arithmetic picks from the same codes (row `calibrate_trims`), and the calibrated INL at the 17 segment boundaries equals the INL that the arithmetic predicts from those trims, the cell currents and the measured mean trim step within 0.016 and 0.014 LSB on seeds 1 and 2 (row `calibrate_prediction`, CI run of commit 895e083). With each unit's own measured step the difference is 0.003 and 0.006 LSB.
 
-Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it. The binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the raw INL is 0.083 LSB and the calibrated INL 0.135 LSB. With the binary segment set to exactly 15/16 of the mean unit the same trims would give 0.125 LSB, the chain's own floor, against 0.101 LSB raw, so a die that is already better than the floor cannot gain. On seed 2 the raw INL is 0.200 LSB and the calibrated 0.199 LSB. With an exact binary segment the pass would take 0.247 LSB down to 0.132 LSB, but the binary sum is 1.06 fine units (0.43%) below 15/16 of the mean unit and that error stays. The binary sum's mismatch against the units is 0.60% sigma (30 samples at tt, -40 C), set by the common replica and its copy, and is open in the design notes. The trims that the arithmetic would pick from the currents alone, through a SAR quantiser fitted to the codes, differ in 6 and 7 units, because one code off near a tie moves the residue by a quarter step and flips later ties. That figure is printed (`calibrate.trims_from_currents_differ`), while `mismatch.sar_error_fine` holds the codes to the currents within two fine units.
+Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it, and the binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the raw INL is 0.083 LSB and the calibrated INL 0.134 LSB. With the binary segment at exactly 15/16 of the mean unit the same trims would give 0.131 LSB against 0.100 LSB raw, so a die that is already better than the chain's floor cannot gain. On seed 2 the pass takes 0.200 LSB to 0.157 LSB. The binary sum sits 1.47 fine units above and 1.06 fine units below 15/16 of the mean unit on the two seeds (0.6% and 0.4%), in line with the 0.60% sigma measured at tt, -40 C over 30 samples. That mismatch comes from the common replica and its copy and is open in the design notes.
+
+The arithmetic fed with the currents alone, through a SAR quantiser fitted to the codes, reproduces 16 and 15 of the 16 codes, and its trims differ from the controller's in 0 and 4 units. Nominal units sit near an error of 2 fine units, where the residue meets a tie every other unit, so one code off moves the residue by a quarter step and flips later ties. That figure is printed (`calibrate.trims_from_currents_differ`), and `mismatch.sar_error_fine` holds the codes to the currents within two fine units.
 
 ## Ports
 
