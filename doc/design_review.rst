@@ -228,8 +228,8 @@ not built yet names that part, which stands in ``signoff/pending``.
        mA.
      - Reset holds pd_a high.
      - The controller bench (reset with the clock running, with pd high
-       through the release, and during a clock-stopped power-down) and
-       ``startup``.
+       through the release, and during a clock-stopped power-down).
+       ``startup`` is written but not run in CI yet.
    * - 29
      - major
      - The controller is not clock-gated in power-down, about 68 uA from its
@@ -282,8 +282,8 @@ not built yet names that part, which stands in ``signoff/pending``.
        tell a controller that never trims.
      - ``calibrate`` saves the SAR codes, trims and cell currents and checks
        them against the calibration arithmetic in ``model/calibration.py``.
-     - Rows ``calibrate_prediction`` and ``calibrate_trims`` on both seeds,
-       and the ten-seed record.
+     - Rows ``calibrate_prediction`` and ``calibrate_trims`` on both seeds.
+       The ten-seed record (``make seeds``) is not run yet.
    * - 37
      - major
      - ``wake_trim_held`` reads trims that all sit at the reset code, and the
@@ -343,8 +343,8 @@ not built yet names that part, which stands in ``signoff/pending``.
      - Reset holds pd_a high, and a gated clock would then stop the reset
        synchroniser.
      - Synchronisers, pd_a and the register port on the free clock.
-     - The controller bench and ``startup``. Clock gating and the register
-       port come with the rest of the logic.
+     - The controller bench. Clock gating and the register port come with
+       the rest of the logic, and ``startup`` is not run in CI yet.
    * - 46
      - minor
      - A mean of 30 sigmas with ddof 0 reads 0.952 of sigma.

@@ -121,4 +121,4 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | `make sim BENCH=tran CORNER=ss_n40C_1v62` | One bench at one corner |
 | `make signoff` | The whole sign-off run |
 
-You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `tran`, `mismatch`, `calibrate`, `startup`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `tran`, `mismatch`, `calibrate`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `benches/startup.sp` is written but not run in CI yet, because it is too slow (see `signoff/pending`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
