@@ -515,7 +515,7 @@ with the unit array extracted, nominal devices, and name the bench.
 
 Every row that the specification and the project hold at the signed corners
 also holds at these crossings. ``sar_dev`` reports one failure at every
-crossing, as at the signed corners: the fine DAC's bias gate does not settle
+crossing, as at ss, -40 C, 1.62 V: the fine DAC's bias gate does not settle
 within the bench's wake window (see "First conversion after a wake wrong at
 ss"). That is covered in the whole macro by the 64-clock start delay. The
 steer cell's switching dip is open under "Cal return dip".
