@@ -548,8 +548,9 @@ CPU time of each bench
 Each figure is the wall time of one ngspice run (one thread) from its deck to
 the end of its log in the CI run of commit 895e083, ``time bash .ci/run`` on
 a clean clone with 8 cores: 51.2 minutes of wall time and 288.7 CPU-minutes
-(user), against the 30 minutes and 100 CPU-minutes aimed at. Both budgets are
-missed.
+(user), against the 30 minutes and 100 CPU-minutes aimed at. A second clean
+run, of commit 951f5c4 with the same circuits and benches, took 56.1 minutes
+and 312.1 CPU-minutes and gave the same figures. Both budgets are missed.
 
 .. list-table::
    :header-rows: 1
