@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 80 0 0 {name=l2 lab=sb}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l3 lab=vbnc}
 C {devices/lab_pin.sym} 20 50 0 0 {name=l4 lab=vssa}
 T {unit cascode copy} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mdiode0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mdiode L=4 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,30 +35,6 @@ C {devices/lab_pin.sym} 20 280 0 0 {name=l6 lab=vssa}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l7 lab=vbn}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l8 lab=vssa}
 T {main segments, 4 uA each} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Mdiode1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 220 0 0 {name=l9 lab=sb}
-C {devices/lab_pin.sym} 320 280 0 0 {name=l10 lab=vssa}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l11 lab=vbn}
-C {devices/lab_pin.sym} 320 250 0 0 {name=l12 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=Mdiode2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l13 lab=sb}
-C {devices/lab_pin.sym} 620 280 0 0 {name=l14 lab=vssa}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l15 lab=vbn}
-C {devices/lab_pin.sym} 620 250 0 0 {name=l16 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=Mdiode3 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 220 0 0 {name=l17 lab=sb}
-C {devices/lab_pin.sym} 920 280 0 0 {name=l18 lab=vssa}
-C {devices/lab_pin.sym} 880 250 0 0 {name=l19 lab=vbn}
-C {devices/lab_pin.sym} 920 250 0 0 {name=l20 lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 50 0 0 {name=Mswitch L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -158,7 +134,7 @@ C {devices/lab_pin.sym} 2420 80 0 0 {name=l62 lab=td}
 C {devices/lab_pin.sym} 2380 50 0 0 {name=l63 lab=vbnc}
 C {devices/lab_pin.sym} 2420 50 0 0 {name=l64 lab=vssa}
 T {cascode at a unit's current per micron, so the diodes' drains sit at a unit's} 2460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=Mtdiode[15:0] L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=Mtdiode L=4 W=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -16,7 +16,7 @@ T {and the outputs take 16, 8, 4 and 2 of them, so the four weights sum to 15/16
 T {mean-trim unit at every corner. Splitter devices run at a segment's current density,} -400 -80 0 0 0.2 0.2 {}
 T {so their gate sits at vbn, and are twice a segment's area for the 0.25% of the 8 uA weight.} -400 -60 0 0 0.2 0.2 {}
 T {replica of two units} 0 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mrep0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mrep L=4 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -25,62 +25,6 @@ C {devices/lab_pin.sym} 20 280 0 0 {name=l2 lab=vssa}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l3 lab=vbn}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l4 lab=vssa}
 T {main segments} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Mrep1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 220 0 0 {name=l5 lab=rs}
-C {devices/lab_pin.sym} 320 280 0 0 {name=l6 lab=vssa}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l7 lab=vbn}
-C {devices/lab_pin.sym} 320 250 0 0 {name=l8 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=Mrep2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l9 lab=rs}
-C {devices/lab_pin.sym} 620 280 0 0 {name=l10 lab=vssa}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l11 lab=vbn}
-C {devices/lab_pin.sym} 620 250 0 0 {name=l12 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=Mrep3 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 220 0 0 {name=l13 lab=rs}
-C {devices/lab_pin.sym} 920 280 0 0 {name=l14 lab=vssa}
-C {devices/lab_pin.sym} 880 250 0 0 {name=l15 lab=vbn}
-C {devices/lab_pin.sym} 920 250 0 0 {name=l16 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mrep4 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l17 lab=rs}
-C {devices/lab_pin.sym} 1220 280 0 0 {name=l18 lab=vssa}
-C {devices/lab_pin.sym} 1180 250 0 0 {name=l19 lab=vbn}
-C {devices/lab_pin.sym} 1220 250 0 0 {name=l20 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mrep5 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 220 0 0 {name=l21 lab=rs}
-C {devices/lab_pin.sym} 1520 280 0 0 {name=l22 lab=vssa}
-C {devices/lab_pin.sym} 1480 250 0 0 {name=l23 lab=vbn}
-C {devices/lab_pin.sym} 1520 250 0 0 {name=l24 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=Mrep6 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 220 0 0 {name=l25 lab=rs}
-C {devices/lab_pin.sym} 1820 280 0 0 {name=l26 lab=vssa}
-C {devices/lab_pin.sym} 1780 250 0 0 {name=l27 lab=vbn}
-C {devices/lab_pin.sym} 1820 250 0 0 {name=l28 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=Mrep7 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 220 0 0 {name=l29 lab=rs}
-C {devices/lab_pin.sym} 2120 280 0 0 {name=l30 lab=vssa}
-C {devices/lab_pin.sym} 2080 250 0 0 {name=l31 lab=vbn}
-C {devices/lab_pin.sym} 2120 250 0 0 {name=l32 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=Mrept1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,7 +67,7 @@ C {devices/lab_pin.sym} 320 420 0 0 {name=l49 lab=rs}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l50 lab=rt2}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l51 lab=vdda}
 C {devices/lab_pin.sym} 320 450 0 0 {name=l52 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=Mrepcasc0 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=Mrepcasc L=0.5 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -132,14 +76,6 @@ C {devices/lab_pin.sym} 20 80 0 0 {name=l54 lab=rs}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l55 lab=vbnc}
 C {devices/lab_pin.sym} 20 50 0 0 {name=l56 lab=vssa}
 T {two unit cascodes} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 50 0 0 {name=Mrepcasc1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 20 0 0 {name=l57 lab=rp}
-C {devices/lab_pin.sym} 320 80 0 0 {name=l58 lab=rs}
-C {devices/lab_pin.sym} 280 50 0 0 {name=l59 lab=vbnc}
-C {devices/lab_pin.sym} 320 50 0 0 {name=l60 lab=vssa}
 T {cascoded PMOS copy of the replica current} 0 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=Mpdiode L=8 W=64 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,7 +140,7 @@ C {devices/lab_pin.sym} 880 -50 0 0 {name=l87 lab=vbn}
 C {devices/lab_pin.sym} 920 -50 0 0 {name=l88 lab=vssa}
 T {one segment} 960 -60 0 0 0.2 0.2 {}
 T {splitter, 0.51 uA a device} 3000 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 250 0 0 {name=Mdiode[63:0] L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3000 250 0 0 {name=Mdiode L=16 W=1 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -213,7 +149,7 @@ C {devices/lab_pin.sym} 3020 280 0 0 {name=l90 lab=vssa}
 C {devices/lab_pin.sym} 2980 250 0 0 {name=l91 lab=sg}
 C {devices/lab_pin.sym} 3020 250 0 0 {name=l92 lab=vssa}
 T {splitter diode, 64 devices} 3060 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 250 0 0 {name=M8[15:0] L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3400 250 0 0 {name=M8 L=16 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -222,7 +158,7 @@ C {devices/lab_pin.sym} 3420 280 0 0 {name=l94 lab=vssa}
 C {devices/lab_pin.sym} 3380 250 0 0 {name=l95 lab=sg}
 C {devices/lab_pin.sym} 3420 250 0 0 {name=l96 lab=vssa}
 T {8 uA, 16 devices} 3460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 250 0 0 {name=M4[7:0] L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3800 250 0 0 {name=M4 L=16 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -231,7 +167,7 @@ C {devices/lab_pin.sym} 3820 280 0 0 {name=l98 lab=vssa}
 C {devices/lab_pin.sym} 3780 250 0 0 {name=l99 lab=sg}
 C {devices/lab_pin.sym} 3820 250 0 0 {name=l100 lab=vssa}
 T {4 uA, 8 devices} 3860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 250 0 0 {name=M2[3:0] L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4200 250 0 0 {name=M2 L=16 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -240,7 +176,7 @@ C {devices/lab_pin.sym} 4220 280 0 0 {name=l102 lab=vssa}
 C {devices/lab_pin.sym} 4180 250 0 0 {name=l103 lab=sg}
 C {devices/lab_pin.sym} 4220 250 0 0 {name=l104 lab=vssa}
 T {2 uA, 4 devices} 4260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 250 0 0 {name=M1[1:0] L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4600 250 0 0 {name=M1 L=16 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -250,7 +186,7 @@ C {devices/lab_pin.sym} 4580 250 0 0 {name=l107 lab=sg}
 C {devices/lab_pin.sym} 4620 250 0 0 {name=l108 lab=vssa}
 T {1 uA, 2 devices} 4660 240 0 0 0.2 0.2 {}
 T {one cascode per four splitter devices, so every splitter drain matches the diode's} 3000 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 50 0 0 {name=Mdcasc[15:0] L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3000 50 0 0 {name=Mdcasc L=0.5 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -258,7 +194,7 @@ C {devices/lab_pin.sym} 3020 20 0 0 {name=l109 lab=sg}
 C {devices/lab_pin.sym} 3020 80 0 0 {name=l110 lab=sd}
 C {devices/lab_pin.sym} 2980 50 0 0 {name=l111 lab=vbnc}
 C {devices/lab_pin.sym} 3020 50 0 0 {name=l112 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 50 0 0 {name=Mc8[3:0] L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3400 50 0 0 {name=Mc8 L=0.5 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -266,7 +202,7 @@ C {devices/lab_pin.sym} 3420 20 0 0 {name=l113 lab=cb[3]}
 C {devices/lab_pin.sym} 3420 80 0 0 {name=l114 lab=sb3}
 C {devices/lab_pin.sym} 3380 50 0 0 {name=l115 lab=vbnc}
 C {devices/lab_pin.sym} 3420 50 0 0 {name=l116 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 50 0 0 {name=Mc4[1:0] L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3800 50 0 0 {name=Mc4 L=0.5 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
