@@ -114,7 +114,10 @@ Binary sum against the units with mismatch (open)
    With mismatch the binary sum has 0.60% sigma against the mean unit (tt,
    -40 C, samples 1 to 30), because the common replica and its PMOS copy set
    it. That is over the 0.1 LSB at 3 sigma that the INL budget gives the
-   binary segment. A larger replica and copy are the next step.
+   binary segment. Over the ten seeds of ``make seeds`` the binary sum after
+   one pass lies between -1.19% and +0.44% of 15/16 of the mean unit, and on
+   seed 10 it doubles the calibrated INL (0.316 LSB, against 0.159 LSB with
+   an exact binary sum). A larger replica and copy are the next step.
 
 Steer cells
 -----------
@@ -332,23 +335,51 @@ vref_sar discharging in power-down
 Start-up
 --------
 
-Supply ramp too slow to simulate in CI (open)
+Supply ramp too slow to simulate in CI
    ``startup`` ramps vdda from 0 V in 10 us with clk running and rst_n low,
-   with the controller's drivers following vccd through a generated copy of
-   the macro's top (``benches/supply_drivers.py``). At tt it had not finished
-   14 us of simulated time after 30 minutes, with about 2,000 time points a
-   microsecond at about 50 ms each during the ramp, and a charge floor of
-   ``chgtol=1e-12`` did not bring it under 21 minutes either (both runs
-   stopped, one thread each). The row stands in ``signoff/pending`` and the
-   bench is not run in CI until a cheaper start-up bench of the same circuit
-   exists.
+   releases reset at the ramp's end with code 128 applied, and runs to 14 us.
+   The first version had not finished after 30 minutes at tt, and a charge
+   floor of ``chgtol=1e-12`` did not bring it under 21 minutes either (both
+   runs stopped, one thread each). A later profile of the same deck (tt, one
+   thread, with the seven runs of ``make seeds`` sharing the machine) took
+   55 minutes: Newton needed 19 iterations a time point on average, and 26
+   while vdda rose from 0.72 V (the first 4 us took 5.4). In reset the macro
+   is powered down, and many of its nodes are held by leakage alone: an
+   operating point of the analog macro in power-down at vdda = 1.0 V moved
+   the OTA's folding and tail nodes by 0.20 V, the binary splitter's gate by
+   0.47 V and the cell outputs and comparator tails by 0.19 to 0.21 V when
+   gmin went from 1e-12 to 1e-9 S. A 10 GOhm shunt from every node to ground
+   (``.option rshunt=1e10``, in this deck only) cut the first 7 us from
+   107,374 iterations and 1,137 s to 9,981 iterations and 118 s; a gmin of
+   1e-10 S in its place was no faster (stopped after 17 minutes). On a
+   picofarad the shunt's time constant is 10 ms, against a 14 us record, and
+   it draws 0.18 nA at 1.8 V, so the deck keeps it. The other whole-macro
+   decks do not use it: by estimate, over their 6,600 circuit equations it
+   would add tenths of a microampere to the power-down current that ``tran``
+   measures.
+   With it, ``startup.settle_us`` is 0.948, 1.088 and 0.946 us at tt, ss and
+   ff (limit 2 us; ``signoff sim signoff/lamcaldac.toml startup`` at commit
+   a235a1e, extracted unit array), about 13 minutes a run with the machine
+   shared.
 
 Drivers that follow the supply
    Fixed 1.8 V drivers would forward-bias the steer latches' input junctions
    while vdda ramps, which real drivers on the same supply cannot do. Scaling
    all 78 drivers by vccd with behavioural sources made the transient part of
-   a 4 us ``tran`` run about 60% longer (219 s against 137 s at tt), so only
-   the start-up bench uses them.
+   a 4 us ``tran`` run about 60% longer (219 s against 137 s at tt). The
+   start-up bench scales only the 21 outputs that reset holds high (pd_a,
+   sar_rst, the fine DAC's idle code 40, every t2 and w_0);
+   ``tests/test_supply_drivers.py`` checks that list against a reset of the
+   RTL in Icarus with code 128 applied. The others sit at 0 V through the
+   ramp, where a fixed driver and one on vccd agree.
+
+Powered-down nodes held by leakage (open)
+   The operating point above shows that power-down leaves the summing nodes,
+   the OTA's internal nodes and the cell outputs at levels that leakage sets,
+   and during the ramp both outputs rise with vdda (0.53 V at vdda = 0.9 V).
+   Wake and start-up both settle within their rows from there, but the
+   starting levels follow leakage, and clamping the summing nodes in
+   power-down would make them fixed.
 
 Controller and co-simulation
 ----------------------------
@@ -523,9 +554,152 @@ steer cell's switching dip is open under "Cal return dip".
 Ten mismatch seeds
 ------------------
 
-``make seeds`` runs ``mismatch`` and ``calibrate`` at ten seeds at tt and
-``mismatch`` at ten seeds at ss. It has not been run on the one-segment array
-yet, so no ten-seed figures are recorded here.
+``make seeds`` ran ``calibrate`` and ``mismatch`` at ten samples at tt and
+``mismatch`` at ten samples at ss, at commit 58c15d8 (extracted unit array,
+one thread a run, seven runs at a time; a calibrate run took about 48
+minutes and a mismatch run about 20 with the machine shared). Samples 1 and
+2 are the two that CI runs. Every run finished; nothing failed.
+
+.. table generated by doc/seeds_table.py from make seeds at commit 58c15d8
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - raw INL, LSB (tt)
+     - calibrated INL, LSB (tt)
+     - against the arithmetic, LSB (tt)
+     - trim mismatches (tt)
+     - sar_error_fine, f (tt)
+     - swap_lsb, LSB (tt)
+     - sar_error_fine, f (ss)
+     - swap_lsb, LSB (ss)
+     - binary after the pass, % of 15/16 unit (tt)
+     - calibrated INL with an exact binary segment, LSB (tt)
+   * - 1
+     - 0.147
+     - 0.12
+     - 0.0133
+     - 0
+     - 0.405
+     - 0.218
+     - 1.16
+     - 0.257
+     - -0.56
+     - 0.183
+   * - 2
+     - 0.13
+     - 0.22
+     - 0.00461
+     - 0
+     - 0.427
+     - 0.169
+     - 0.626
+     - 0.194
+     - +0.44
+     - 0.163
+   * - 3
+     - 0.217
+     - 0.278
+     - 0.0155
+     - 0
+     - 1.07
+     - 0.113
+     - 0.906
+     - 0.128
+     - -0.77
+     - 0.176
+   * - 4
+     - 0.229
+     - 0.123
+     - 0.0303
+     - 0
+     - 0.513
+     - 0.134
+     - 0.749
+     - 0.158
+     - +0.22
+     - 0.136
+   * - 5
+     - 0.266
+     - 0.218
+     - 0.00503
+     - 0
+     - 0.415
+     - 0.232
+     - 0.728
+     - 0.272
+     - +0.19
+     - 0.198
+   * - 6
+     - 0.225
+     - 0.111
+     - 0.0359
+     - 0
+     - 0.765
+     - 0.138
+     - 0.739
+     - 0.161
+     - -0.15
+     - 0.107
+   * - 7
+     - 0.315
+     - 0.175
+     - 0.0262
+     - 0
+     - 0.829
+     - 0.141
+     - 0.773
+     - 0.166
+     - -0.86
+     - 0.127
+   * - 8
+     - 0.215
+     - 0.165
+     - 0.028
+     - 0
+     - 0.962
+     - 0.171
+     - 0.892
+     - 0.198
+     - -0.68
+     - 0.136
+   * - 9
+     - 0.194
+     - 0.103
+     - 0.0128
+     - 0
+     - 0.395
+     - 0.142
+     - 0.428
+     - 0.166
+     - -0.50
+     - 0.137
+   * - 10
+     - 0.21
+     - 0.316
+     - 0.0119
+     - 0
+     - 0.679
+     - 0.215
+     - 0.518
+     - 0.251
+     - -1.19
+     - 0.159
+
+On every seed the controller's trims are those that the arithmetic picks
+from the same codes, and the calibrated INL is within 0.036 LSB of what the
+arithmetic predicts from the same sample's currents (row limit 0.05). The
+pass lowers the INL on seven seeds and raises it on three: seed 2 from 0.130
+to 0.220, seed 3 from 0.217 to 0.278 and seed 10 from 0.210 to 0.316 LSB,
+the worst calibrated figure and under the 0.5 LSB limit. With the binary sum
+at exactly 15/16 of the calibrated mean unit the ten seeds would lie between
+0.107 and 0.198 LSB, so what is left above the residue chain's floor is the
+untrimmed binary segment, which after the pass sits between -1.19% and
++0.44% of 15/16 of the mean unit (see "Binary sum against the units with
+mismatch"). ``mismatch.sar_error_fine`` stays between 0.40 and 1.07 f at tt
+and 0.43 and 1.16 f at ss (limit 2 f), and ``mismatch.swap_lsb`` between
+0.11 and 0.27 LSB (limit 1 LSB).
 
 Simulation time
 ---------------
@@ -541,6 +715,36 @@ simulator step across the comparator's regeneration: ``mismatch.sar_error_fine``
 rose from 0.02 and 0.67 to 5.1 and 5.6 fine units at tt on seeds 1 and 2, and
 ``chgtol=1e-13`` still gave 18.9 on seed 1. The whole-macro benches keep the
 default tolerances with KLU.
+
+Parallel devices as one instance
+   The kit's device subcircuits carry their own binned models with the
+   instance's mismatch, so every MOSFET instance copies them: setting up a
+   deck grew with the square of the instance count (14 s for 700 plain
+   nfet_01v8 instances and 50 s for 1,400, with ngspice's model check on),
+   and each instance adds the body-resistance and series-resistance
+   nodes of ``rbodymod = 1``. The devices that sit in parallel with equal
+   terminals are now one instance with ``mult`` (the kit scales each
+   instance's mismatch by 1/sqrt(mult), so the statistics are those of the
+   separate devices): bias 39 to 21, binary_array 140 to 24 and sar_frontend
+   191 to 76 transistors, 1,414 to 1,165 in the macro. The netlists before
+   and after have equal device counts on every net, size and model. On 2 us
+   of ``tran`` at tt (one thread) the time points stayed at 2,401 and the
+   iterations at 8,342, the equations fell from 7,879 to 6,634 and the
+   transient time from 85.5 to 68.6 s (-20%).
+
+Where the time points go
+   In a whole-macro run about 48 of the roughly 103 time points of each
+   100 ns clock period fall within 5 ns after each clock edge, at steps of
+   20 to 40 ps, while the clock buffer, the 20 steer latches and the
+   controller's 2 ns outputs switch (``calibrate``, tt, 1 to 7 us). The clock
+   buffer and the 20 steer cells alone take about 20 points an edge, and a
+   final clock stage of W = 2 and 1 um in place of 6 and 3 um saved only 5 of
+   62 points a period. A clock without breakpoints (a behavioural source,
+   vdd/2 (1 + tanh(40 sin(2 pi f t)))) gave 31% fewer accepted time points
+   on 9.1 us of ``calibrate`` at tt but 40% more iterations a point, 11% less
+   time in all; it is not used, because its edge is about 0.9 ns against the
+   bench's 0.5 ns and the saving is small. ``method=gear`` took 30% longer
+   again (706 s against 545 s on the same 9.1 us).
 
 CPU time of each bench
 ----------------------

@@ -129,7 +129,9 @@ not built yet names that part, which stands in ``signoff/pending``.
    * - 15
      - minor
      - After reset the first SAR bit falls before the bias has woken.
-     - Calibration starts 32 clocks after pd_a falls, after reset or wake.
+     - Calibration starts 64 clocks after pd_a falls, after reset or wake (32
+       left the first conversion 12.8 f off at ss, because the fine DAC's
+       bias wakes slowly).
      - The controller testbench's start-delay count.
    * - 16
      - minor
@@ -212,8 +214,8 @@ not built yet names that part, which stands in ``signoff/pending``.
      - major
      - CI took 223 CPU-minutes on 8 cores, more than a 2-core machine can run
        in CI's time.
-     - Leaner steer cells, a SAR bit in two clocks, a 32-clock start delay,
-       shorter stimuli.
+     - Leaner steer cells, a SAR bit in two clocks, parallel devices as one
+       instance with mult; the start delay stays at 64 clocks.
      - The CPU times in the design notes. The 100 CPU-minute budget is not
        met yet.
    * - 27
@@ -229,7 +231,8 @@ not built yet names that part, which stands in ``signoff/pending``.
      - Reset holds pd_a high.
      - The controller bench (reset with the clock running, with pd high
        through the release, and during a clock-stopped power-down).
-       ``startup`` is written but not run in CI yet.
+       ``startup.settle_us`` (supply ramp with reset held) at the three
+       corners.
    * - 29
      - major
      - The controller is not clock-gated in power-down, about 68 uA from its
@@ -343,8 +346,8 @@ not built yet names that part, which stands in ``signoff/pending``.
      - Reset holds pd_a high, and a gated clock would then stop the reset
        synchroniser.
      - Synchronisers, pd_a and the register port on the free clock.
-     - The controller bench. Clock gating and the register port come with
-       the rest of the logic, and ``startup`` is not run in CI yet.
+     - The controller bench and ``startup.settle_us``. Clock gating and the
+       register port come with the rest of the logic.
    * - 46
      - minor
      - A mean of 30 sigmas with ddof 0 reads 0.952 of sigma.

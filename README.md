@@ -84,11 +84,11 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 
 ## Calibration on transistors
 
-One calibration pass on transistors does not always lower the INL, and it should not be expected to. The `calibrate` bench saves the SAR codes of the pass, the trims and every cell's current, and checks them against the calibration arithmetic in `model/calibration.py`. The controller's trims equal the trims that the arithmetic picks from the same codes (row `calibrate_trims`), and the calibrated INL at the 17 segment boundaries equals the INL that the arithmetic predicts from those trims, the cell currents and the measured mean trim step within 0.016 and 0.014 LSB on seeds 1 and 2 (row `calibrate_prediction`, CI run of commit 895e083). With each unit's own measured step the difference is 0.003 and 0.006 LSB.
+One calibration pass on transistors does not always lower the INL, and it should not be expected to. The `calibrate` bench saves the SAR codes of the pass, the trims and every cell's current, and checks them against the calibration arithmetic in `model/calibration.py`. The controller's trims equal the trims that the arithmetic picks from the same codes (row `calibrate_trims`), and the calibrated INL at the 17 segment boundaries equals the INL that the arithmetic predicts from those trims, the cell currents and the measured mean trim step within 0.013 and 0.005 LSB on seeds 1 and 2 (row `calibrate_prediction`), and within 0.036 LSB on all ten seeds of `make seeds` (commit 58c15d8, table in `doc/design_notes.rst`).
 
-Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it, and the binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the raw INL is 0.083 LSB and the calibrated INL 0.134 LSB. With the binary segment at exactly 15/16 of the mean unit the same trims would give 0.131 LSB against 0.100 LSB raw, so a die that is already better than the chain's floor cannot gain. On seed 2 the pass takes 0.200 LSB to 0.157 LSB. The binary sum sits 1.47 fine units above and 1.06 fine units below 15/16 of the mean unit on the two seeds (0.6% and 0.4%), in line with the 0.60% sigma measured at tt, -40 C over 30 samples. That mismatch comes from the common replica and its copy and is open in the design notes.
+Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it, and the binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the pass takes the INL from 0.147 to 0.120 LSB. On seed 2 it takes 0.130 LSB to 0.220 LSB; with the binary segment at exactly 15/16 of the calibrated mean unit the same trims would give 0.163 LSB against 0.115 LSB raw, so a die that is already near the chain's floor cannot gain. After the pass the binary sum sits 1.3 fine units below and 1.0 fine units above 15/16 of the mean unit on the two seeds (-0.56% and +0.44%), and over the ten seeds it ranges from -1.19% to +0.44%; on seed 10 (0.210 to 0.316 LSB) an exact binary segment would give 0.159 LSB. That spread comes from the common replica and its copy (0.60% sigma at tt, -40 C over 30 samples) and is open in the design notes. These figures are from `make seeds` at commit 58c15d8, whose samples 1 and 2 are the two seeds that CI runs.
 
-The arithmetic fed with the currents alone, through a SAR quantiser fitted to the codes, reproduces 16 and 15 of the 16 codes, and its trims differ from the controller's in 0 and 4 units. Nominal units sit near an error of 2 fine units, where the residue meets a tie every other unit, so one code off moves the residue by a quarter step and flips later ties. That figure is printed (`calibrate.trims_from_currents_differ`), and `mismatch.sar_error_fine` holds the codes to the currents within two fine units.
+The arithmetic fed with the currents alone, through a SAR quantiser fitted to the codes, is printed too (`calibrate.codes_from_currents`, `calibrate.trims_from_currents_differ`). Nominal units sit near an error of 2 fine units, where the residue meets a tie every other unit, so one code off moves the residue by a quarter step and flips later ties; `mismatch.sar_error_fine` holds the codes to the currents within two fine units.
 
 ## Ports
 
@@ -104,7 +104,7 @@ The arithmetic fed with the currents alone, through a SAR quantiser fitted to th
 | iref | in | 16 uA reference current sunk by the macro, opened and pulled to vdda in power-down |
 | voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV, about vcm = vdda/2 |
 
-The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 32 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
+The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 64 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
 
 ## Using the design
 
@@ -121,4 +121,4 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | `make sim BENCH=tran CORNER=ss_n40C_1v62` | One bench at one corner |
 | `make signoff` | The whole sign-off run |
 
-You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `tran`, `mismatch`, `calibrate`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `benches/startup.sp` is written but not run in CI yet, because it is too slow (see `signoff/pending`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
