@@ -287,7 +287,11 @@ One pass worsening INL on a good die
    0.134 LSB, and with the binary segment at exactly 15/16 of the mean unit
    the same trims give 0.131 LSB against 0.100 LSB raw. The binary segment is
    not trimmed, and sits 1.47 and -1.06 fine units off 15/16 of the mean unit
-   on the two seeds. Seed 2 goes from 0.200 to 0.157 LSB.
+   on the two seeds. Seed 2 goes from 0.200 to 0.157 LSB. Since the parallel
+   devices became single instances (commit 58c15d8) each sample draws other
+   mismatch: seeds 1 and 2 now go from 0.147 to 0.120 and from 0.130 to 0.220
+   LSB, within 0.013 and 0.005 LSB of the prediction (CI run of commit
+   0f1f3ab), and "Ten mismatch seeds" below has all ten.
 
 Trims from the currents alone
    Fed with the cell currents through a SAR quantiser fitted to the codes,
@@ -750,11 +754,14 @@ CPU time of each bench
 ----------------------
 
 Each figure is the wall time of one ngspice run (one thread) from its deck to
-the end of its log in the CI run of commit 895e083, ``time bash .ci/run`` on
-a clean clone with 8 cores: 51.2 minutes of wall time and 288.7 CPU-minutes
-(user), against the 30 minutes and 100 CPU-minutes aimed at. A second clean
-run, of commit 951f5c4 with the same circuits and benches, took 56.1 minutes
-and 312.1 CPU-minutes and gave the same figures. Both budgets are missed.
+the end of its log in the CI run of commit 0f1f3ab, ``time bash .ci/run`` on
+a clean clone with 8 cores: 47.4 minutes of wall time and 280.6 CPU-minutes
+(user), against the 30 minutes and 100 CPU-minutes aimed at, so both budgets
+are still missed. The ngspice runs add up to 281 CPU-minutes, 262 of them
+for the benches that the CI run of commit 895e083 also ran (289 CPU-minutes
+in all then, 51.2 minutes of wall time; a second run of commit 951f5c4 took
+56.1 minutes and 312.1 CPU-minutes). The new ``startup`` runs take 19 of
+them.
 
 .. list-table::
    :header-rows: 1
@@ -767,42 +774,55 @@ and 312.1 CPU-minutes and gave the same figures. Both budgets are missed.
    * - ``calibrate``
      - 40.1 us transient
      - 2
-     - 2,833
-     - 94
+     - 2,531 to 2,616
+     - 86
    * - ``mismatch``
      - 14.6 us transient
      - 6
-     - 967 to 1,056
-     - 100
+     - 865 to 979
+     - 91
    * - ``tran``
      - 24 us transient
      - 3
-     - 1,387 to 1,467
-     - 72
+     - 1,291 to 1,381
+     - 67
+   * - ``startup``
+     - 14 us transient, supply ramp
+     - 3
+     - 373 to 390
+     - 19
    * - ``stage``
      - operating points and .ac
      - 3
-     - 151 to 389
-     - 13
+     - 109 to 309
+     - 10
    * - ``loops``, ``psrr``, ``noise``, ``tracking``
      - .ac, .noise, operating points
      - 15
-     - 4 to 66
+     - 2 to 59
      - 6
    * - the planted fault (``loops``)
      - .ac
      - 3
-     - about 65
+     - 49 to 55
      - 3
+   * - ``units`` (unit_array)
+     - operating points
+     - 30
+     - 1 to 3
+     - 1
 
-A whole-macro time point now costs about 50 ms, against 30 ms in the first
-build, although the steer cells lost 268 transistors: the extracted unit
-array brings about 750 capacitors and its own nodes, the binary array about
-85 more transistors, and the output stage wider devices. The SAR bit in two
-clocks puts a strobe, and a comparator regeneration, every 200 ns while slots
-run. On a machine with 2 cores the same benches would take about 145
-minutes, over CI's 2-hour limit. The next levers are a whole-macro deck with
-fewer slots running (the mismatch bench needs only four cells converted), a
-clock source without breakpoints, and a cheaper fixture for the cells that a
-bench does not watch.
-
+Drawing the parallel devices as one instance took about 9% off ``calibrate``
+and ``mismatch`` and 7% off ``tran`` in CI, less than the 20% of the short
+profile, because most of a run's time points sit at the clock edges, where the
+steer cells (712 of the 1,165 transistors) switch. calibrate sets CI's wall
+time: its two runs start first and end after about 44 minutes. On a machine
+with 2 cores the benches would take about 140 minutes, over CI's 2-hour
+limit. A 10 GOhm shunt on every node, which cut the start-up ramp tenfold,
+changed nothing in ``calibrate`` (9.1 us at tt: 529 s against 545 s, the
+same iterations), since its nodes are driven. The levers left are the steer
+cells' transistor count and edge activity (the t1 and t2 retiming latches are
+192 transistors whose clocked gates switch at every edge, while a trim
+changes at most once a slot), fewer conversions in ``mismatch`` (it converts four
+cells where the bench table asks for two), and a 32-clock start delay once
+the fine DAC's bias wakes faster.

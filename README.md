@@ -36,22 +36,22 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 
 | Row | Figure | Limit | Measured (worst) | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.1573 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.2 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | printed |
-| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 16.74 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| settle_full | `tran.settle_full_ns` | at most 80 ns | 71.18 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2221 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| active_current | `tran.active_ma` | at most 1.8 mA | 1.158 mA | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.3188 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| wake | `tran.wake_us` | at most 2 us | 1.22 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| startup | `startup.settle_us` | at most 2 us | none | | | pending: benches/startup.sp (10 us supply ramp of the whole macro with its drivers on vccd) had not finished after 30 minutes at tt, about 2,000 time points a microsecond at 50 ms each, so it is not run in CI until a cheaper start-up bench of the same circuit exists |
-| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.919 LSB/16 | ss_n40C_1v62 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.1836 LSB | ss_n40C_1v62 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| supply_rejection | `psrr.diff_db` | at least 40 dB | 52.17 dB | ss_n40C_1v62 sample 2 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 72.69 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 75.56 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| output_noise | `noise.output_uv` | printed (stretch) | 99.25 uV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | printed |
+| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.2205 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.1473 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 0f1f3ab | printed |
+| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 16.74 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| settle_full | `tran.settle_full_ns` | at most 80 ns | 71.18 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2221 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| active_current | `tran.active_ma` | at most 1.8 mA | 1.158 mA | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.3188 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| wake | `tran.wake_us` | at most 2 us | 1.22 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| startup | `startup.settle_us` | at most 2 us | 1.088 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 1.162 LSB/16 | ss_n40C_1v62 sample 1 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.2569 LSB | ss_n40C_1v62 sample 1 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| supply_rejection | `psrr.diff_db` | at least 40 dB | 54.38 dB | ss_n40C_1v62 sample 2 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 72.69 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 75.56 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| output_noise | `noise.output_uv` | printed (stretch) | 99.25 uV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | printed |
 | model_inl | `model.inl_lsb` | at most 0.5 LSB | none | | | pending: the model is not built yet |
 | model_dnl | `model.dnl_lsb` | at most 0.5 LSB | none | | | pending: the model is not built yet |
 | model_inl_raw | `model.inl_raw_lsb` | printed (stretch) | none | | | not built: there is no model bench yet |
@@ -64,21 +64,21 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
 | flow_violations | `flow.violations` | at most 0 violations | none | | | pending: the OpenROAD flow of the controller is not built yet |
-| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.3958 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| calibrate_prediction | `calibrate.predict_error_lsb` | at most 0.05 LSB | 0.01605 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| calibrate_trims | `calibrate.trim_mismatches` | at most 0 units | 0 units | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| trims_moved_before_powerdown | `tran.trims_moved` | at least 1 units | 1 units | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| latch_at_rising_edge | `tran.latch_at_rising` | at most 0 switchings | 0 switchings | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| carry_error | `tracking.carry_error_lsb` | at most 0.05 LSB | 0.03219 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| trim_step_min | `tracking.trim_step_min_fine` | at least 3.7 f | 3.918 f | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| trim_step_max | `tracking.trim_step_max_fine` | at most 4.3 f | 3.997 f | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| stage_bow | `stage.bow_lsb` | at most 0.1 LSB | 0.0021 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| stage_dc_gain | `stage.dc_gain_db` | at least 55 dB | 64.34 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| stage_cm_offset_min | `stage.cm_offset_mv` | at least -10 mV | -3.37 mV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| stage_cm_offset_max | `stage.cm_offset_mv` | at most 10 mV | 1.27 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| stage_cm_loop | `stage.cm_loop_db` | at least 40 dB | 76.77 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| stage_margin | `stage.margin_mv` | at least 50 mV | 80.3 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 895e083 | met |
-| unit_match | `units.spread_pct` | at most 0.6 % | 0.4563 % | tt_025C_1v80, mean of 30 samples | extracted, CI run of commit 895e083 | met |
+| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.3958 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| calibrate_prediction | `calibrate.predict_error_lsb` | at most 0.05 LSB | 0.01328 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| calibrate_trims | `calibrate.trim_mismatches` | at most 0 units | 0 units | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| trims_moved_before_powerdown | `tran.trims_moved` | at least 1 units | 1 units | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| latch_at_rising_edge | `tran.latch_at_rising` | at most 0 switchings | 0 switchings | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| carry_error | `tracking.carry_error_lsb` | at most 0.05 LSB | 0.03219 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| trim_step_min | `tracking.trim_step_min_fine` | at least 3.7 f | 3.918 f | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| trim_step_max | `tracking.trim_step_max_fine` | at most 4.3 f | 3.997 f | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| stage_bow | `stage.bow_lsb` | at most 0.1 LSB | 0.0021 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| stage_dc_gain | `stage.dc_gain_db` | at least 55 dB | 64.34 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| stage_cm_offset_min | `stage.cm_offset_mv` | at least -10 mV | -3.37 mV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| stage_cm_offset_max | `stage.cm_offset_mv` | at most 10 mV | 1.27 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| stage_cm_loop | `stage.cm_loop_db` | at least 40 dB | 76.77 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| stage_margin | `stage.margin_mv` | at least 50 mV | 80.3 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 0f1f3ab | met |
+| unit_match | `units.spread_pct` | at most 0.6 % | 0.4709 % | tt_025C_1v80, mean of 30 samples | extracted, CI run of commit 0f1f3ab | met |
 
 `noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. The behavioural model of the calibration, the agree bench, the controller's bench against the model's vectors with its reset test, the controller's OpenROAD flow, the planted fault that moves a figure of the model and the planted fault in the controller are not built yet and stand in `signoff/pending`.
 
