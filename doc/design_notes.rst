@@ -761,7 +761,10 @@ are still missed. The ngspice runs add up to 281 CPU-minutes, 262 of them
 for the benches that the CI run of commit 895e083 also ran (289 CPU-minutes
 in all then, 51.2 minutes of wall time; a second run of commit 951f5c4 took
 56.1 minutes and 312.1 CPU-minutes). The new ``startup`` runs take 19 of
-them.
+them. A second clean run, of commit 290b074 (only documents changed since
+0f1f3ab), gave the same figures in 54.8 minutes and 316.5 CPU-minutes, with
+``calibrate`` at 2,926 and 3,048 s a run, so the same runs vary by about 15%
+from one CI run to the next; ``calibrate`` is allowed 90 minutes a run.
 
 .. list-table::
    :header-rows: 1
