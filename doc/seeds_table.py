@@ -6,8 +6,9 @@
 # row a seed. Two columns come from the calibrate waveforms: the binary sum
 # against 15/16 of the mean unit at the calibrated boundary codes (level at
 # 255 less level at 240, against a fifteenth of 240 less 0), and the endpoint
-# INL of those levels with the binary sum set to exactly 15/16 of the unit. A run without a post.log, or whose post.log lacks a figure,
-# shows "no result" in its cells, so a failed run stays visible.
+# INL of those levels with the binary sum set to exactly 15/16 of the unit.
+# A run without a post.log, or whose post.log lacks a figure, shows
+# "no result" in its cells, so a failed run stays visible.
 #
 # usage: seeds_table.py [SEEDS_FOLDER] [RUN_NAME]
 
