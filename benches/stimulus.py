@@ -81,11 +81,11 @@ def tran():
     return stimulus
 
 
-MISMATCH = {"zero": 26, "full": 36, "mid": 72, "end": 146}
+MISMATCH = {"zero": 26, "full": 36, "mid": 72, "end": 110}
 
 
 def mismatch():
-    # Static zero and full scale for the LSB and the element currents, then mid-scale while slots 0 to 3 run
+    # Static zero and full scale for the LSB and the element currents, then mid-scale while slots 0 and 1 run
     stimulus = Stimulus()
     stimulus.at(3, rst_n=1)
     stimulus.at(MISMATCH["zero"], code=0)

@@ -129,6 +129,20 @@ Binary steer cells with tied-off latches
    output switches (14 transistors). The unit cell went from 49 to 41, and
    the 20 cells from 980 to 712 transistors.
 
+Trim latches clocked at every edge for trims that change once a pass
+   Every unit cell retimed t1 and t2 in two latches of six transistors whose
+   transfer gates switched at every clock edge, although a unit's trim
+   changes only once a pass, at the end of its own slot. The controller
+   writes that trim at the rising edge of the swap, when the unit is still
+   withdrawn into the cal path and its conversion is over, and the unit
+   returns to the output at the falling edge after it, so an unretimed trim
+   reaches the cal path, never the output. The spare is different: it stays
+   on the output across a swap while its stand-in trim changes, so only the
+   spare keeps its trim latches, in a cell of their own (``trim_latch``). The
+   unit cell went from 41 to 29 transistors and the macro from 1,165 to 985.
+   On the first 9.1 us of ``calibrate`` at tt (seed 1, one thread, eight
+   runs sharing the machine) the transient took 430 s against 486 s (-11%).
+
 Keeper latch too slow for d and w
    A latch of an input gate, an inverter and weak keepers wrote a one slowly,
    because the input gate's PMOS fought the keeper's NMOS: d crossed
@@ -749,6 +763,21 @@ Where the time points go
    time in all; it is not used, because its edge is about 0.9 ns against the
    bench's 0.5 ns and the saving is small. ``method=gear`` took 30% longer
    again (706 s against 545 s on the same 9.1 us).
+
+Device bypass
+   Three quarters of a whole-macro run is spent evaluating the devices
+   (``rusage``: 303 of 405 s of transient on 9.1 us of ``calibrate`` at tt),
+   and ngspice 45 starts with device bypass off. With ``.option bypass=1`` a
+   device whose terminal voltages moved less than the tolerances keeps its
+   last evaluation. On the same 9.1 us the transient took 413 s against
+   486 s (eight runs sharing the machine), but the SAR lost accuracy:
+   ``mismatch`` at tt converted the spare at code 40 in place of 38 on seed 1,
+   ``mismatch.sar_error_fine`` rose from 0.41 to 1.97 fine units (limit 2),
+   and every cell current came out about 0.012 uA (0.07%) lower. Bypass is
+   not used. ``itl4`` at 6 or 20 in place of 10 gave exactly the same 48,895
+   iterations, so no time point is lost to a Newton iteration that fails to
+   converge. The 25% of time points that are rejected are all rejected on
+   truncation error.
 
 CPU time of each bench
 ----------------------

@@ -15,32 +15,38 @@
 
 * current sources
 xunits vbn vbnc vbt
-+ t1o[15] t1o[14] t1o[13] t1o[12] t1o[11] t1o[10] t1o[9] t1o[8]
-+ t1o[7] t1o[6] t1o[5] t1o[4] t1o[3] t1o[2] t1o[1] t1o[0]
-+ t2o[15] t2o[14] t2o[13] t2o[12] t2o[11] t2o[10] t2o[9] t2o[8]
-+ t2o[7] t2o[6] t2o[5] t2o[4] t2o[3] t2o[2] t2o[1] t2o[0]
++ t1[15] t1[14] t1[13] t1[12] t1[11] t1[10] t1[9] t1[8]
++ t1[7] t1[6] t1[5] t1[4] t1[3] t1[2] t1[1] t1o[0]
++ t2[15] t2[14] t2[13] t2[12] t2[11] t2[10] t2[9] t2[8]
++ t2[7] t2[6] t2[5] t2[4] t2[3] t2[2] t2[1] t2o[0]
 + c[15] c[14] c[13] c[12] c[11] c[10] c[9] c[8]
 + c[7] c[6] c[5] c[4] c[3] c[2] c[1] c[0]
 + vssa unit_array
 xbinary vbn vbnc vbt cb[3] cb[2] cb[1] cb[0] vdda vssa binary_array
 
 * unit steering, unit 0 is the spare
-xsteer0 d[0] w[0] t1[0] t2[0] clkl clklb cellout0 sump sumn cal t1o[0] t2o[0] vdda vssa steer
-xsteer1 d[1] w[1] t1[1] t2[1] clkl clklb cellout1 sump sumn cal t1o[1] t2o[1] vdda vssa steer
-xsteer2 d[2] w[2] t1[2] t2[2] clkl clklb cellout2 sump sumn cal t1o[2] t2o[2] vdda vssa steer
-xsteer3 d[3] w[3] t1[3] t2[3] clkl clklb cellout3 sump sumn cal t1o[3] t2o[3] vdda vssa steer
-xsteer4 d[4] w[4] t1[4] t2[4] clkl clklb cellout4 sump sumn cal t1o[4] t2o[4] vdda vssa steer
-xsteer5 d[5] w[5] t1[5] t2[5] clkl clklb cellout5 sump sumn cal t1o[5] t2o[5] vdda vssa steer
-xsteer6 d[6] w[6] t1[6] t2[6] clkl clklb cellout6 sump sumn cal t1o[6] t2o[6] vdda vssa steer
-xsteer7 d[7] w[7] t1[7] t2[7] clkl clklb cellout7 sump sumn cal t1o[7] t2o[7] vdda vssa steer
-xsteer8 d[8] w[8] t1[8] t2[8] clkl clklb cellout8 sump sumn cal t1o[8] t2o[8] vdda vssa steer
-xsteer9 d[9] w[9] t1[9] t2[9] clkl clklb cellout9 sump sumn cal t1o[9] t2o[9] vdda vssa steer
-xsteer10 d[10] w[10] t1[10] t2[10] clkl clklb cellout10 sump sumn cal t1o[10] t2o[10] vdda vssa steer
-xsteer11 d[11] w[11] t1[11] t2[11] clkl clklb cellout11 sump sumn cal t1o[11] t2o[11] vdda vssa steer
-xsteer12 d[12] w[12] t1[12] t2[12] clkl clklb cellout12 sump sumn cal t1o[12] t2o[12] vdda vssa steer
-xsteer13 d[13] w[13] t1[13] t2[13] clkl clklb cellout13 sump sumn cal t1o[13] t2o[13] vdda vssa steer
-xsteer14 d[14] w[14] t1[14] t2[14] clkl clklb cellout14 sump sumn cal t1o[14] t2o[14] vdda vssa steer
-xsteer15 d[15] w[15] t1[15] t2[15] clkl clklb cellout15 sump sumn cal t1o[15] t2o[15] vdda vssa steer
+xsteer0 d[0] w[0] clkl clklb cellout0 sump sumn cal vdda vssa steer
+xsteer1 d[1] w[1] clkl clklb cellout1 sump sumn cal vdda vssa steer
+xsteer2 d[2] w[2] clkl clklb cellout2 sump sumn cal vdda vssa steer
+xsteer3 d[3] w[3] clkl clklb cellout3 sump sumn cal vdda vssa steer
+xsteer4 d[4] w[4] clkl clklb cellout4 sump sumn cal vdda vssa steer
+xsteer5 d[5] w[5] clkl clklb cellout5 sump sumn cal vdda vssa steer
+xsteer6 d[6] w[6] clkl clklb cellout6 sump sumn cal vdda vssa steer
+xsteer7 d[7] w[7] clkl clklb cellout7 sump sumn cal vdda vssa steer
+xsteer8 d[8] w[8] clkl clklb cellout8 sump sumn cal vdda vssa steer
+xsteer9 d[9] w[9] clkl clklb cellout9 sump sumn cal vdda vssa steer
+xsteer10 d[10] w[10] clkl clklb cellout10 sump sumn cal vdda vssa steer
+xsteer11 d[11] w[11] clkl clklb cellout11 sump sumn cal vdda vssa steer
+xsteer12 d[12] w[12] clkl clklb cellout12 sump sumn cal vdda vssa steer
+xsteer13 d[13] w[13] clkl clklb cellout13 sump sumn cal vdda vssa steer
+xsteer14 d[14] w[14] clkl clklb cellout14 sump sumn cal vdda vssa steer
+xsteer15 d[15] w[15] clkl clklb cellout15 sump sumn cal vdda vssa steer
+
+* A unit's trim changes only at the end of its own slot, while the unit is
+* still withdrawn into the cal path, so the units take their trims straight
+* from the controller. The spare keeps its trim latch, because at a swap it
+* stays on the output while its stand-in trim changes.
+xtrim0 t1[0] t2[0] clkl clklb t1o[0] t2o[0] vdda vssa trim_latch
 
 * current monitors, 0 V, for the benches
 vmonitor0 c[0] cellout0 0

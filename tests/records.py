@@ -127,10 +127,10 @@ def tran_record(folder, tau=10e-9, wake_tau=100e-9, slow_output=None, dip=0.15, 
 # mismatch
 
 def mismatch_record(folder, codes, currents, static, swap_step_lsb=0.1):
-    """Cells 0 to 3 converted in turn at the given codes with the given currents; static currents at full scale."""
-    time = timeline(MISMATCH["end"] * PERIOD, 0.5e-9)
-    clock = clock_wave(time)
+    """Cells from 0 upwards converted in turn at the given codes with the given currents; static currents at full scale."""
     first_slot = MISMATCH["mid"] + 1
+    time = timeline(max(MISMATCH["end"], first_slot + 18 * len(codes) + 2) * PERIOD, 0.5e-9)
+    clock = clock_wave(time)
     conversions = [(first_slot + 18 * cell + 4, code) for cell, code in enumerate(codes)]
     strobe, cmp, fine = sar_waves(time, conversions)
     withdrawn = [np.zeros_like(time) for _ in range(4)]

@@ -16,12 +16,14 @@ rclock clocksource clk 200
 vpd pd_a 0 pwl(0 0 801n 0 802n {vdd})
 
 * clock buffers; the capacitors stand for the other 19 cells of each macro
+* (the new macro's units carry no trim latches, so 26 and 36 fF in place of 39
+* and 46 fF, by the clocked gate area)
 xbufferprevious clk pd_a clklp clklbp clocksupply 0 clock_buffer
 xbuffernew clk pd_a clkln clklbn clocksupply 0 clock_buffer
 cclockprevious clklp 0 68f
 cclockpreviousb clklbp 0 68f
-cclocknew clkln 0 39f
-cclocknewb clklbn 0 46f
+cclocknew clkln 0 26f
+cclocknewb clklbn 0 36f
 
 * controls cross mid-supply 2 ns after the rising clk edge, 1 ns edges, 1 kOhm
 * d: up at 100 ns, down at 200, up at 500, and down at 900 while powered down
@@ -68,9 +70,11 @@ rcalunit calunit sum 100
 ccalprevious calprevious 0 0.3p
 ccalunit calunit 0 0.3p
 
-* cells under test, trim outputs loaded by a trim switch gate each
+* cells under test, trim outputs loaded by a trim switch gate each; the new
+* unit cell is shown with the spare's trim latch
 xprevious d w t1 t2 clklp clklbp cprevious pprevious nprevious calprevious t1p t2p vddprevious 0 steer_previous
-xunit d w t1 t2 clkln clklbn cunit punit nunit calunit t1u t2u vddunit 0 steer
+xunit d w clkln clklbn cunit punit nunit calunit vddunit 0 steer
+xunittrim t1 t2 clkln clklbn t1u t2u vddunit 0 trim_latch
 xbinary d clkln clklbn cbinary pbinary nbinary vddbinary 0 steer_binary
 xtrimp1 0 t1p 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrimp2 0 t2p 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -104,7 +104,7 @@ The arithmetic fed with the currents alone, through a SAR quantiser fitted to th
 | iref | in | 16 uA reference current sunk by the macro, opened and pulled to vdda in power-down |
 | voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV, about vcm = vdda/2 |
 
-The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 64 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
+The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. A unit's trim goes to its trim switches without a latch, because it changes only at the end of the unit's own slot, while the unit is still in the cal path. The spare's trim is retimed with d and w, because the spare stays on the output while its stand-in trim changes. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 64 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
 
 ## Using the design
 
