@@ -214,10 +214,13 @@ not built yet names that part, which stands in ``signoff/pending``.
      - major
      - CI took 223 CPU-minutes on 8 cores, more than a 2-core machine can run
        in CI's time.
-     - Leaner steer cells, a SAR bit in two clocks, parallel devices as one
-       instance with mult; the start delay stays at 64 clocks.
-     - The CPU times in the design notes. The 100 CPU-minute budget is not
-       met yet.
+     - Leaner steer cells (binary cells of their own, units without trim
+       latches), a SAR bit in two clocks, parallel devices as one instance
+       with mult, two conversions in mismatch; the start delay stays at 64
+       clocks.
+     - The CPU times and the list of attempts in the design notes: 207.7
+       CPU-minutes and 39.7 minutes in the CI run of commit 1f3b92d. The
+       100 CPU-minute budget is not met and stands in signoff/pending.
    * - 27
      - major
      - An abort restarts the pass at slot 0, so periodic pd or cal_en starve
@@ -286,8 +289,9 @@ not built yet names that part, which stands in ``signoff/pending``.
      - ``calibrate`` saves the SAR codes, trims and cell currents and checks
        them against the calibration arithmetic in ``model/calibration.py``.
      - Rows ``calibrate_prediction`` and ``calibrate_trims`` on both seeds,
-       and the ten-seed record of ``make seeds`` in the design notes (within
-       0.036 LSB of the prediction and no trim mismatch on every seed).
+       and the ten-seed record of ``make seeds`` in the design notes (commit
+       1f3b92d: within 0.046 LSB of the prediction and no trim mismatch on
+       every seed).
    * - 37
      - major
      - ``wake_trim_held`` reads trims that all sit at the reset code, and the
@@ -358,4 +362,5 @@ not built yet names that part, which stands in ``signoff/pending``.
      - minor
      - The CI budget did not add up at the plan's own caps.
      - Budget rebuilt from measured figures.
-     - The CPU times in the design notes.
+     - The CPU times in the design notes, bench by bench, from the CI run of
+       commit 1f3b92d.
