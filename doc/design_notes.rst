@@ -714,20 +714,20 @@ the samples are other dies since then (see "Dies after the change").
 
 On every seed the controller's trims are those that the arithmetic picks
 from the same codes, and the calibrated INL is within 0.046 LSB of what the
-arithmetic predicts from the same sample's currents (row limit 0.05, seed 6,
-where the units' own trim steps spread about the mean step that the
-prediction uses). The pass lowers the INL on six seeds and raises it on
+arithmetic predicts from the same sample's currents (row limit 0.05, seed 6).
+The pass lowers the INL on six seeds and raises it on
 four: seed 1 from 0.147 to 0.180, seed 2 from 0.130 to 0.238, seed 3 from
 0.218 to 0.224 and seed 10 from 0.210 to 0.317 LSB, the worst calibrated
 figure and under the 0.5 LSB limit. With the binary sum at exactly 15/16 of
 the calibrated mean unit the ten seeds would lie between 0.093 and 0.234 LSB.
 The untrimmed binary segment sits between -1.20% and +0.32% of 15/16 of the
 mean unit after the pass (see "Binary sum against the units with
-mismatch"), and on seed 10 it is most of the calibrated figure (0.317
+mismatch"), and on seed 10 it doubles the calibrated figure (0.317
 against 0.159 LSB). On seed 2 it is not: the units read 37.9 codes on
 average against the spare's 40, from which REF is set, so the residue
-reaches a whole step at unit 14 and moves its trim, which the endpoint fit
-turns into 0.238 LSB at boundary 14. ``mismatch`` now converts two cells a
+reaches a whole step at unit 14 and moves its trim, which raises code 255
+by a quarter LSB and so tilts the endpoint line, to -0.238 LSB at boundary
+13. ``mismatch`` now converts two cells a
 run, so ``mismatch.sar_error_fine`` takes one pair where the record of
 58c15d8 took the worst of six. It stays between 0.07 and 0.93 f at tt and
 0.06 and 0.66 f at ss (limit 2 f), and ``mismatch.swap_lsb`` between 0.11
@@ -787,7 +787,8 @@ Device bypass
    486 s (eight runs sharing the machine), but the SAR lost accuracy:
    ``mismatch`` at tt converted the spare at code 40 in place of 38 on seed 1,
    ``mismatch.sar_error_fine`` rose from 0.41 to 1.97 fine units (limit 2),
-   and every cell current came out about 0.012 uA (0.07%) lower. Bypass is
+   and the four converted cells' currents came out 0.005 to 0.014 uA lower
+   on both seeds. Bypass is
    not used. ``itl4`` at 6 or 20 in place of 10 gave exactly the same 48,895
    iterations, so no time point is lost to a Newton iteration that fails to
    converge. The 25% of time points that are rejected are all rejected on
@@ -802,8 +803,10 @@ a clean clone with 8 cores: 39.7 minutes of wall time and 207.7 CPU-minutes
 (user), against the 30 minutes and 100 CPU-minutes aimed at, so both budgets
 are still missed. The CI runs of commits 0f1f3ab and 290b074, before the
 units lost their trim latches and ``mismatch`` its last two conversions, took
-47.4 and 54.8 minutes and 280.6 and 316.5 CPU-minutes, so the same runs vary
-by about 15% from one CI run to the next. ``calibrate`` is allowed 90 minutes
+47.4 and 54.8 minutes and 280.6 and 316.5 CPU-minutes. A second clean run, of
+commit da0904f (documents only since 1f3b92d), gave the same figures in 36.5
+minutes and 193.1 CPU-minutes, so the same runs vary by up to 15% from one
+CI run to the next. ``calibrate`` is allowed 90 minutes
 a run.
 
 .. list-table::
@@ -886,7 +889,9 @@ gave:
      - 14.6 to 11 us simulated
      - yes
    * - ``chgtol`` 1e-12 or 1e-13, ``reltol`` 2e-3
-     - fewer time points, but the SAR codes no longer follow the currents
+     - ``chgtol``: half the time points, but the SAR codes no longer follow
+       the currents; ``reltol``: 17% fewer time points from a looser
+       tolerance
      - no
    * - ``trtol`` 10, ``itl4`` 6 or 20
      - no change
@@ -913,11 +918,13 @@ ss"). The CI budget stays in ``signoff/pending`` with these figures.
 
 Dies after the change
    With 180 fewer transistors the two mismatch samples that CI runs are not
-   the same dies as before. The cell currents moved by 0.02% at most, but the
-   SAR codes moved by one on several cells and the supply rejection at ss on
-   sample 2 went from 54.4 to 50.8 dB. The kit's mismatch draws come from
-   one random sequence taken instance by instance, so removing instances
-   gives the instances after them new values. Driving the trim gates of that ss sample from a supply that
+   the same dies as before. The currents of the two cells that ``mismatch``
+   converts at tt moved by 0.02% at most on both seeds, but the SAR codes
+   moved by one on several cells and the supply rejection at ss on
+   sample 2 went from 54.4 to 50.8 dB. That is what the kit's mismatch would
+   do if its draws come from one random sequence taken instance by instance,
+   so that removing instances gives the instances after them new values;
+   the kit's model files were not read to confirm it. Driving the trim gates of that ss sample from a supply that
    carries the ripple too gave the same 50.8 dB, so the trim path is not the
    cause. ``tran`` at ss, which has no mismatch, kept its figures within
    0.25 ns and 0.001 LSB.
