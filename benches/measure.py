@@ -313,14 +313,14 @@ def psrr(folder):
     return {"diff_db": rejection_db(1.0, float(columns[1][-1]))}
 
 
-def boundary_levels(time, differential, first, clocks):
-    """Each boundary code's level, averaged over the last 90 ns before the next code."""
+def boundary_levels(time, differential, first, clocks, window=35e-9):
+    """Each boundary code's level, averaged over a window that ends 10 ns before the next code."""
     levels = []
     for index in range(len(BOUNDARY_CODES)):
         stop = latch_edge(first + clocks * index) + clocks * PERIOD - 10e-9
         if stop > time[-1]:
             raise MeasureError(f"the record ends at {time[-1]:g} s, before boundary code {BOUNDARY_CODES[index]}")
-        levels.append(window_mean(time, differential, stop - 90e-9, stop))
+        levels.append(window_mean(time, differential, stop - window, stop))
     return levels
 
 

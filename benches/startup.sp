@@ -13,14 +13,14 @@ rclk clksource clk 200
 * down and many of its nodes are held by leakage alone; while vdda ramps,
 * Newton took 26 iterations a time point there, and the ramp cost 30 to 55
 * minutes at tt. The shunt's time constant on a picofarad is 10 ms and it
-* draws 0.18 nA at 1.8 V, so the 14 us record and its output levels do not
+* draws 0.18 nA at 1.8 V, so the 13 us record and its output levels do not
 * see it; the iterations fall about tenfold.
 .option rshunt=1e10
 
 * controls from the stimulus file
 astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0] stimulus
 .model stimulus d_source(input_file="$ROOT/build/stimuli/startup.stim")
-.tran 0.2n 14u 0 10n
+.tran 0.2n 13u 0 10n
 
 .control
 save voutp voutn

@@ -35,17 +35,18 @@ BIT_CLOCKS = 2
 SLOT_CLOCKS = 18
 
 # Clocks of the calibrate bench; measure.py reads the same table
-CALIBRATE = {"raw": 26, "raw_clocks": 2, "enable": 72, "hold": 364, "calibrated": 366, "calibrated_clocks": 2}
+CALIBRATE = {"raw": 26, "raw_clocks": 1, "enable": 72, "hold": 362, "calibrated": 364, "calibrated_clocks": 1}
 
 
 def calibrate():
-    # Reset with calibration off, raw boundary codes once awake, one pass at mid-scale, calibrated codes
+    # Reset with calibration off, raw boundary codes once awake, one pass at mid-scale, calibrated codes.
+    # Code 0 comes with the hold, so the first calibrated code does not follow a half-scale step.
     stimulus = Stimulus()
     stimulus.at(3, rst_n=1)
     for index, code in enumerate(BOUNDARY_CODES):
         stimulus.at(CALIBRATE["raw"] + CALIBRATE["raw_clocks"] * index, code=code)
     stimulus.at(CALIBRATE["enable"], code=128, cal_en=1)
-    stimulus.at(CALIBRATE["hold"], cal_en=0)
+    stimulus.at(CALIBRATE["hold"], cal_en=0, code=0)
     for index, code in enumerate(BOUNDARY_CODES):
         stimulus.at(CALIBRATE["calibrated"] + CALIBRATE["calibrated_clocks"] * index, code=code)
     return stimulus
@@ -95,7 +96,7 @@ def mismatch():
 
 
 # Start-up: the supply ramps over the first 100 clocks with reset held, then reset is released
-STARTUP = {"release": 100, "end": 140}
+STARTUP = {"release": 100, "end": 130}
 
 
 def startup():

@@ -7,7 +7,8 @@ vdda vdda 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref0 refdiode 0 16u
 xrefdiode refdiode refdiode refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrefmirror iref refdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefmirror irefsource refdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vrefpin irefsource iref 0
 vpd pd_a 0 0
 
 * blocks
@@ -140,8 +141,13 @@ let unit_ua = mean(mean_trim) * 1e6
 let unit_trim2_ua = mean(trim2) * 1e6
 let binary_ua = binary * 1e6
 let full_scale_ua = (16 * mean(mean_trim) - mean_trim[0]) * 1e6 + binary_ua
-print carry_error_lsb trim_step_min_fine trim_step_max_fine
-print unit_ua unit_trim2_ua binary_ua full_scale_ua
+
+* full-scale gain against the reference at the pin, and the binary segment
+let iref_ua = op1.vrefpin#branch * 1e6
+let gain_error_pct = (mean(mean_trim) / op1.vrefpin#branch - 1) * 100
+let binary_error_pct = (binary / (mean(mean_trim) * 15 / 16) - 1) * 100
+print carry_error_lsb trim_step_min_fine trim_step_max_fine gain_error_pct binary_error_pct
+print unit_ua unit_trim2_ua binary_ua full_scale_ua iref_ua
 print b8_ua b4_ua b2_ua b1_ua
 .endc
 .end

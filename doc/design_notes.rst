@@ -47,6 +47,42 @@ Bias starved at ss, 1.62 V, -40 C
    device. The same DC deck gives 15.86, 16.12 and 16.64 uA per unit at trim 2 at ss,
    tt and ff.
 
+Full scale 2.5% high
+   The bias diode copied a unit's four main segments only, so a unit at its
+   mean trim of 1.5 carried iref plus 1.5 trim steps: ``tracking`` gave a
+   gain error of +2.49% at tt, and the review found 4.2% at ff, 6 to 11 LSB
+   of full scale that no calibration sees. The diode is now a replica of a
+   mean-trim unit, with the four main segments and 1.5 trim steps on vbt (one
+   segment, and two segments in series for the half step) behind a switch
+   like a unit's trim switch, all under the unit cascode.
+   ``tracking.gain_error_pct`` is +0.135, +0.125 and +0.145% at tt, ss and ff,
+   and +0.093 to +0.131% at the four crossings (nominal devices, schematic
+   with the unit array extracted). A half-width segment for the half step
+   gave +0.16 to +0.28%. The trim step is now a sixty-fourth of the main
+   source, 3.85 to 3.96 f over the corners and crossings. It stays exactly
+   four codes of the fine DAC, whose bias is built from vbt segments too.
+   With mismatch the gain error has 0.54% sigma (tt, -40 C, 30 samples),
+   mostly the bias diode's own four segments against the 64 of the units.
+
+Bias clamps leaking at ff, 85 C
+   The low-threshold PMOS that pull iref, pg and the trim diode to vdda in
+   power-down sit with their gates at vdda while the macro is active. At ff,
+   85 C, 1.98 V they leaked 280, 172 and 204 nA out of the 16 uA reference,
+   the 4 uA pg branch and the 4.15 uA trim branch (an operating-point deck of
+   each device at its active node voltages, not among the committed benches),
+   up to 4.7% of the trim step. They are standard-threshold ``pfet_01v8`` at
+   L = 0.35 um now and leak 1.7 to 2.1 pA there.
+
+Bias wake waiting for vbt
+   With the replica's trim share on vbt, vbn settled only as fast as vbt,
+   0.56 us after pd_a fell at ss, -40 C, because one segment's current
+   charged every trim gate of both arrays. The trim bias now starts from two
+   segments into 32 diode segments, which keeps the ratio and halves the
+   ramp, and the unit currents are within 0.1% of their final value 0.50 us
+   after pd_a falls at ss and 0.48 us at tt and ff (a transient of bias with
+   both arrays, not among the committed benches). The trim branch draws about
+   8 uA more.
+
 Logic PMOS leakage in power-down
    ``pfet_01v8`` at L = 0.15 um leaks about 0.28 nA per micron at tt. The
    logic PMOS of ``steer``, ``clock_buffer``, ``bias`` and ``sar_frontend`` are
@@ -330,6 +366,40 @@ First conversion after a wake wrong at ss
    falls again, which puts slot 0's strobes about 7 us after the wake, where
    the slots after slot 0 already matched. A faster wake of the fine DAC's
    bias would let the delay shrink.
+
+Fine DAC bias wake (open)
+   The fine DAC's gate vgf carries about 14 pF (87 PMOS units of W = 2,
+   L = 20 um) and is pulled to vdda in power-down. At wake its 1.5 uA feed
+   slews it back over several microseconds, and then it settles with the
+   diode's own time constant C/gm: 0.94 us at tt, 0.71 us at ss and 1.13 us
+   at ff (operating points of sar_frontend with ideal bias). ``sar_dev``
+   judges vgf settled within 0.2 mV of its level before power-down (about
+   0.08 f at the balance code) and at tt finds no crossing in its window.
+   With the delay cut to 32 clocks, slot 0 converted the spare at codes 48
+   and 56 against about 40 at tt (``mismatch``, samples 1 and 2), so the
+   start delay stays at 64 clocks. A wake within 1.5 us of pd_a needs vgf
+   within about 0.6 mV of its level when the bias returns, or a loop that
+   is faster than the diode. Attempts so far:
+
+   1. Floating hold. With XMpu1 and XMpu2 removed and the divider opened,
+      vcp floated and XMfd kept charging vgf through its cascode, 128 mV in
+      3 us of power-down, and the power-down current of the block rose from
+      0.008 to 0.71 uA (``sar_dev`` copy at tt). Holding vcp off as well
+      leaves the feed returning before the cascode conducts, about 40 mV of
+      error by estimate, and a hold drifts by leakage over a long power-down.
+   2. Regulated gate. XMpcd's drain on its own node d, loaded by the 1.5 uA
+      sink, drives vgf through a PMOS source follower. The capacitor on d
+      that keeps the loop stable against 14 pF (1.5 to 2.2 pF) can only fall
+      at the sink's 1.5 uA, the cascode gate vcp itself wakes from vdda in
+      about 0.4 us, and the follower's source-gate voltage spans 0.45 V over
+      the corners, which left the sink's cascode 20 mV at ss with a
+      16 to 22 uA follower and put d above vgf at ff with 3 uA. The best
+      variant settled in 1.42, 0.64 and 2.09 us at tt, ss and ff with about
+      50 uA more in the cal path (own wake decks, nominal devices).
+
+   ``sar_dev`` also takes its wake times at the first crossing of the target
+   level, so a wake that undershoots and returns would read early; the last
+   exit from the band is the figure to use once the wake is rebuilt.
 
 Measurement path
 ----------------

@@ -155,7 +155,7 @@ def calibrate_record(folder, base, step, trims=None, codes=None, after_levels=No
     """One pass of the calibration arithmetic on unit currents, as the calibrate bench would record it."""
     from model import calibration
 
-    end = end if end is not None else (CALIBRATE["calibrated"] + 2 * 17 + 1) * PERIOD
+    end = end if end is not None else (CALIBRATE["calibrated"] + CALIBRATE["calibrated_clocks"] * 17 + 1) * PERIOD
     time = timeline(end, 0.5e-9)
     if codes is None:
         codes = [calibration.sar_code(current, offset - 16e-6 / calibration.FINE) for current in base]
@@ -169,10 +169,11 @@ def calibrate_record(folder, base, step, trims=None, codes=None, after_levels=No
         shifts = calibration.boundary_shift(trims, step)
         after_levels = [level + gain * shift for level, shift in zip(raw_levels, shifts)]
     differential = np.zeros_like(time)
-    for first, levels in ((CALIBRATE["raw"], raw_levels), (CALIBRATE["calibrated"], after_levels)):
+    for first, clocks, levels in ((CALIBRATE["raw"], CALIBRATE["raw_clocks"], raw_levels),
+                                  (CALIBRATE["calibrated"], CALIBRATE["calibrated_clocks"], after_levels)):
         for index, level in enumerate(levels):
-            edge = measure.latch_edge(first + 2 * index)
-            differential[(time >= edge) & (time < edge + 2 * PERIOD)] = level
+            edge = measure.latch_edge(first + clocks * index)
+            differential[(time >= edge) & (time < edge + clocks * PERIOD)] = level
 
     # Conversions of the pass, then any of the next pass
     first_slot = CALIBRATE["enable"] + 1

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import records
-from records import measure
+from records import CALIBRATE, PERIOD, measure
 
 FINE = 62.5e-9
 
@@ -220,7 +220,7 @@ def test_calibrate_without_a_finished_pass_fails(tmp_path):
 
 
 def test_calibrate_of_a_short_record_fails(tmp_path):
-    records.calibrate_record(tmp_path, unit_currents(), 3.9 * FINE, end=37e-6)
+    records.calibrate_record(tmp_path, unit_currents(), 3.9 * FINE, end=(CALIBRATE["calibrated"] + 8) * PERIOD)
     with pytest.raises(measure.MeasureError, match="record ends"):
         measure.calibrate(str(tmp_path))
 
