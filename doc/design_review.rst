@@ -7,7 +7,8 @@ design carries and the run or test that covers it. Findings 1 to 16 come from
 the first review of the plan, findings 17 to 19 from a second review, findings
 20 to 41 from a review of the first whole-macro build (by reading its
 netlists, benches and logs, with short runs of single blocks), and findings
-42 to 47 from a review of the revised plan. A finding whose covering part is
+42 to 47 from a review of the revised plan, and findings 48 to 59 from a
+review of the build with the unit array drawn and extracted. A finding whose covering part is
 not built yet names that part, which stands in ``signoff/pending``.
 
 .. list-table::
@@ -364,3 +365,53 @@ not built yet names that part, which stands in ``signoff/pending``.
      - Budget rebuilt from measured figures.
      - The CPU times in the design notes, bench by bench, from the CI run of
        commit 1f3b92d.
+   * - 48
+     - major
+     - The bias diode copied a unit's main source, so a unit at its mean
+       trim was iref plus 1.5 trim steps: full scale 2.5% high at tt and 4.2%
+       at ff, seen by no row.
+     - Bias diode as a replica of a mean-trim unit (four segments and 1.5 trim
+       steps on vbt under the unit cascode).
+     - Rows ``full_scale_gain_min`` and ``full_scale_gain_max`` on
+       ``tracking.gain_error_pct`` at every corner: +0.135, +0.125 and
+       +0.145% at tt, ss and ff (commit b4f32d1).
+   * - 49
+     - major
+     - Low-threshold PMOS clamps in bias with their gates at vdda leaked 0.17
+       to 0.27 uA out of iref, pg and the trim diode at ff, 85 C.
+     - Standard-threshold clamps, which leak 1.7 to 2.1 pA there.
+     - The gain and trim-step rows at ff; the leakage by an operating-point
+       deck recorded in the design notes.
+   * - 50
+     - critical
+     - The binary sum had 0.585% sigma against the mean unit (tt, -40 C), set
+       by the common replica and its PMOS copy: 0.25 LSB at codes 15 and 240
+       at 3 sigma against a 0.1 LSB budget.
+     - A replica of 12 mean-trim units into a degenerated 4:1 PMOS mirror and
+       a splitter of 48 devices at 1 uA. The sigma fell to 0.302% on the 30
+       samples, still over 0.25%. A divider with no PMOS copy reached 0.231%
+       over 120 seeds but was not kept (area, current, power-down current).
+     - Row ``binary_match`` (sigma of ``tracking.binary_error_pct`` over 30
+       samples at tt, -40 C), which stands in signoff/pending with its
+       attempts in the design notes.
+   * - 58
+     - minor
+     - No crossing at ss with 1.62 V and 85 C, where ``tran`` settles the
+       full-scale step in 73.7 ns and the outputs' common mode swings after a
+       wake.
+     - The crossing added to the table in the design notes, every block's
+       short bench and ``tran`` run there. cm_source's M5 was found at 32.5
+       mV of margin there and resized. The outputs' power-down level and wake
+       swing are stated in the README's Ports table.
+     - The crossings table in the design notes (``tran`` settles in 73.6 ns
+       there, commit b4f32d1).
+   * - 59
+     - major
+     - A clean-clone CI pinned to 2 cores took 104.6 minutes and 204.7
+       CPU-minutes, and the model, agree and flow will add about 50.
+     - One clock a boundary code in ``calibrate``'s readouts, a shorter
+       ``startup`` record. The 32-clock start delay waits for a fine DAC bias
+       that wakes faster, which two attempts have not reached.
+     - The CPU times and the 2-core estimate in the design notes. The
+       estimate is over the 75 minutes aimed at, and the CI budget stands in
+       signoff/pending.

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 800 30 0 1 {name=l14 lab=vssa}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l15 lab=vbn}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vssa}
 T {one unit} 720 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5 L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 1060 30 0 1 {name=l18 lab=bias2}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l19 lab=vbnc}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=vssa}
 T {cascode} 980 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=M6 L=0.5 W=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=M6 L=0.5 W=0.82 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,6 +66,7 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l23 lab=vbpc}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdda}
 T {0.35 V above M8} 1240 45 0 0 0.2 0.2 {}
+T {width balances the margins of M5 and M7 at 1.62 V} 1240 65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=M7 L=1 W=65.28 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
