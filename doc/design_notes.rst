@@ -929,16 +929,20 @@ CPU time of each bench
 ----------------------
 
 Each figure is the wall time of one ngspice run (one thread) from its deck to
-the end of its log in the CI run of commit 1f3b92d, ``time bash .ci/run`` on
-a clean clone with 8 cores: 39.7 minutes of wall time and 207.7 CPU-minutes
+the end of its log in the CI run of commit 1f64b7a, ``time bash .ci/run`` on
+a clean clone with 8 cores: 43.0 minutes of wall time and 229.7 CPU-minutes
 (user), against the 30 minutes and 100 CPU-minutes aimed at, so both budgets
-are still missed. The CI runs of commits 0f1f3ab and 290b074, before the
-units lost their trim latches and ``mismatch`` its last two conversions, took
-47.4 and 54.8 minutes and 280.6 and 316.5 CPU-minutes. A second clean run, of
-commit da0904f (documents only since 1f3b92d), gave the same figures in 36.5
-minutes and 193.1 CPU-minutes, so the same runs vary by up to 15% from one
-CI run to the next. ``calibrate`` is allowed 90 minutes
-a run.
+are still missed. On 2 cores the same run would take about 115 minutes (the
+CPU time over two, longer than the longest chain of runs, a ``calibrate`` run
+of 39 minutes), against the 75 minutes aimed at and inside CI's 120 by only
+5 minutes. The CI run of commit 1f3b92d took 39.7 minutes and 207.7
+CPU-minutes, and CI runs of the same commit have differed by up to 15%.
+Commit 1f64b7a reads each boundary code of ``calibrate`` for one clock
+(40.1 to 38.2 us simulated) and ends ``startup`` at 13 us (was 14), but its
+``tran`` and ``mismatch`` runs took 12% longer a run than at commit 1f3b92d
+for the same simulated time; whether that is the new bias and binary
+circuits or the machine was not separated. ``calibrate`` is allowed 90
+minutes a run.
 
 .. list-table::
    :header-rows: 1
@@ -949,50 +953,48 @@ a run.
      - Seconds a run
      - CPU-minutes in all
    * - ``calibrate``
-     - 40.1 us transient
+     - 38.2 us transient
      - 2
-     - 2,118 to 2,156
-     - 71
+     - 2,308 to 2,326
+     - 77
    * - ``tran``
      - 24 us transient
      - 3
-     - 1,022 to 1,114
-     - 53
+     - 1,164 to 1,222
+     - 60
    * - ``mismatch``
      - 11 us transient
      - 6
-     - 498 to 584
-     - 52
+     - 564 to 626
+     - 60
    * - ``startup``
-     - 14 us transient, supply ramp
+     - 13 us transient, supply ramp
      - 3
-     - 287 to 313
-     - 15
+     - 263 to 268
+     - 13
    * - ``stage``
      - operating points and .ac
      - 3
-     - 100 to 242
-     - 8
+     - 119 to 265
+     - 9
    * - ``loops``, ``psrr``, ``noise``, ``tracking``
-     - .ac, .noise, operating points
-     - 15
-     - 1 to 69
-     - 6
+     - .ac, .noise, operating points (``tracking`` 33 runs, 30 of them samples)
+     - 45
+     - 2 to 64
+     - 7
    * - the planted fault (``loops``)
      - .ac
      - 3
-     - 37 to 50
-     - 2
+     - about 79 in all
+     - 1
    * - ``units`` (unit_array)
      - operating points
      - 30
-     - 1 to 3
+     - 1 to 2
      - 1
 
-``calibrate`` sets CI's wall time: its two runs start first and end about 36
-minutes later, and on a machine with 2 cores the benches would take about
-105 minutes, inside CI's 2-hour limit but over the hour that the plan's
-budget allows. Most of a run's time points sit at the clock edges (see
+``calibrate`` sets CI's wall time on 8 cores: its two runs start first and
+end about 39 minutes later. Most of a run's time points sit at the clock edges (see
 "Where the time points go"), and three quarters of each point goes into
 evaluating the 985 transistors, so what is left to cut is transistors that
 switch at the edges and simulated time. The attempts so far, with what each
@@ -1042,10 +1044,28 @@ gave:
    * - 10 GOhm shunt on every node
      - no change outside the start-up ramp
      - no (``startup`` only)
+   * - One clock a boundary code in ``calibrate``'s readouts, code 0 with
+       the hold
+     - 40.1 to 38.2 us simulated; the calibrated INL still equals its
+       prediction within 0.010 and 0.018 LSB
+     - yes
+   * - ``startup`` ends at 13 us
+     - 14 to 13 us simulated, settling 1.06 to 1.13 us
+     - yes
+   * - 32-clock start delay
+     - 3.2 us off ``mismatch``, ``tran`` and ``calibrate``, but slot 0
+       converted the spare 8 and 16 codes high at tt (see "Fine DAC bias
+       wake")
+     - no, waits for the fine DAC bias
+   * - Clock edges of 1 ns in place of 0.5 ns
+     - 10,280 against 10,206 time points and the same time on 9 us of
+       ``mismatch`` at tt
+     - no
 
-A 32-clock start delay would take 3.2 us off ``mismatch`` and ``tran`` once
-the fine DAC's bias wakes faster (see "First conversion after a wake wrong at
-ss"). The CI budget stays in ``signoff/pending`` with these figures.
+A 32-clock start delay would take 3.2 us off every ``mismatch``, ``tran``
+and ``calibrate`` run, about 25 CPU-minutes, once the fine DAC's bias wakes
+faster (see "Fine DAC bias wake"). The CI budget stays in
+``signoff/pending`` with these figures.
 
 Dies after the change
    With 180 fewer transistors the two mismatch samples that CI runs are not

@@ -73,7 +73,7 @@ def main(argv):
             name = row["name"]
             key = f"{config}:spec:{name}"
             figure, limit = f"`{row['figure']}`", limit_text(row)
-            if key in pending:
+            if key in pending and name not in values:
                 lines.append(f"| {name} | {figure} | {limit} | none | | | pending: {pending[key]} |")
                 continue
             if name not in values:
@@ -83,6 +83,8 @@ def main(argv):
             where, value = worst(row, values[name])
             missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
             status = "printed" if "max" not in row and "min" not in row else ("missed" if missed else "met")
+            if key in pending:
+                status = f"{status}, pending"
             lines.append(f"| {name} | {figure} | {limit} | {value:.4g} {row.get('unit', '')} | {where} | {source}, {run} | {status} |")
     print("\n".join(lines))
     return 0

@@ -36,22 +36,22 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 
 | Row | Figure | Limit | Measured (worst) | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.2383 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.1474 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 1f3b92d | printed |
-| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 16.99 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| settle_full | `tran.settle_full_ns` | at most 80 ns | 71.17 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2226 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| active_current | `tran.active_ma` | at most 1.8 mA | 1.158 mA | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.3187 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| wake | `tran.wake_us` | at most 2 us | 1.218 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| startup | `startup.settle_us` | at most 2 us | 1.091 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.9277 LSB/16 | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.2591 LSB | ss_n40C_1v62 sample 1 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| supply_rejection | `psrr.diff_db` | at least 40 dB | 50.77 dB | ss_n40C_1v62 sample 2 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 72.69 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 75.56 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| output_noise | `noise.output_uv` | printed (stretch) | 99.25 uV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | printed |
+| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.1597 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.3627 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 1f64b7a | printed |
+| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 16.56 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| settle_full | `tran.settle_full_ns` | at most 80 ns | 70.66 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2095 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| active_current | `tran.active_ma` | at most 1.8 mA | 1.318 mA | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.2742 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| wake | `tran.wake_us` | at most 2 us | 1.256 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| startup | `startup.settle_us` | at most 2 us | 1.132 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.8193 LSB/16 | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.3319 LSB | ss_n40C_1v62 sample 1 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| supply_rejection | `psrr.diff_db` | at least 40 dB | 52.05 dB | ss_n40C_1v62 sample 1 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 72.27 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 75.49 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| output_noise | `noise.output_uv` | printed (stretch) | 98.72 uV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | printed |
 | model_inl | `model.inl_lsb` | at most 0.5 LSB | none | | | pending: the model is not built yet |
 | model_dnl | `model.dnl_lsb` | at most 0.5 LSB | none | | | pending: the model is not built yet |
 | model_inl_raw | `model.inl_raw_lsb` | printed (stretch) | none | | | not built: there is no model bench yet |
@@ -64,21 +64,24 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
 | flow_violations | `flow.violations` | at most 0 violations | none | | | pending: the OpenROAD flow of the controller is not built yet |
-| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.3955 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| calibrate_prediction | `calibrate.predict_error_lsb` | at most 0.05 LSB | 0.01805 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| calibrate_trims | `calibrate.trim_mismatches` | at most 0 units | 0 units | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| trims_moved_before_powerdown | `tran.trims_moved` | at least 1 units | 1 units | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| latch_at_rising_edge | `tran.latch_at_rising` | at most 0 switchings | 0 switchings | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| carry_error | `tracking.carry_error_lsb` | at most 0.05 LSB | 0.03219 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| trim_step_min | `tracking.trim_step_min_fine` | at least 3.7 f | 3.918 f | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| trim_step_max | `tracking.trim_step_max_fine` | at most 4.3 f | 3.997 f | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| stage_bow | `stage.bow_lsb` | at most 0.1 LSB | 0.0021 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| stage_dc_gain | `stage.dc_gain_db` | at least 55 dB | 64.34 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| stage_cm_offset_min | `stage.cm_offset_mv` | at least -10 mV | -3.37 mV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| stage_cm_offset_max | `stage.cm_offset_mv` | at most 10 mV | 1.27 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| stage_cm_loop | `stage.cm_loop_db` | at least 40 dB | 76.77 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| stage_margin | `stage.margin_mv` | at least 50 mV | 80.3 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f3b92d | met |
-| unit_match | `units.spread_pct` | at most 0.6 % | 0.4709 % | tt_025C_1v80, mean of 30 samples | extracted, CI run of commit 1f3b92d | met |
+| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.3319 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| calibrate_prediction | `calibrate.predict_error_lsb` | at most 0.05 LSB | 0.0183 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| calibrate_trims | `calibrate.trim_mismatches` | at most 0 units | 0 units | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| trims_moved_before_powerdown | `tran.trims_moved` | at least 1 units | 1 units | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| latch_at_rising_edge | `tran.latch_at_rising` | at most 0 switchings | 0 switchings | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| carry_error | `tracking.carry_error_lsb` | at most 0.05 LSB | 0.01973 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| trim_step_min | `tracking.trim_step_min_fine` | at least 3.7 f | 3.845 f | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| trim_step_max | `tracking.trim_step_max_fine` | at most 4.3 f | 3.962 f | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| full_scale_gain_min | `tracking.gain_error_pct` | at least -0.5 % | 0.1246 % | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| full_scale_gain_max | `tracking.gain_error_pct` | at most 0.5 % | 0.1449 % | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| binary_match | `tracking.binary_error_pct` | at most 0.25 % | 0.3021 % | tt_025C_1v80 temp=-40, sigma of 30 samples | schematic, unit array extracted, CI run of commit 1f64b7a | missed, pending |
+| stage_bow | `stage.bow_lsb` | at most 0.1 LSB | 0.0033 LSB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| stage_dc_gain | `stage.dc_gain_db` | at least 55 dB | 64.31 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| stage_cm_offset_min | `stage.cm_offset_mv` | at least -10 mV | -3.34 mV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| stage_cm_offset_max | `stage.cm_offset_mv` | at most 10 mV | 1.27 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| stage_cm_loop | `stage.cm_loop_db` | at least 40 dB | 76.64 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| stage_margin | `stage.margin_mv` | at least 50 mV | 77.5 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
+| unit_match | `units.spread_pct` | at most 0.6 % | 0.4432 % | tt_025C_1v80, mean of 30 samples | extracted, CI run of commit 1f64b7a | met |
 
 `noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. The behavioural model of the calibration, the agree bench, the controller's bench against the model's vectors with its reset test, the controller's OpenROAD flow, the planted fault that moves a figure of the model and the planted fault in the controller are not built yet and stand in `signoff/pending`.
 
@@ -86,7 +89,7 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 
 One calibration pass on transistors does not always lower the INL, and it should not be expected to. The `calibrate` bench saves the SAR codes of the pass, the trims and every cell's current, and checks them against the calibration arithmetic in `model/calibration.py`. The controller's trims equal the trims that the arithmetic picks from the same codes (row `calibrate_trims`), and the calibrated INL at the 17 segment boundaries equals the INL that the arithmetic predicts from those trims, the cell currents and the measured mean trim step within 0.018 and 0.007 LSB on seeds 1 and 2 (row `calibrate_prediction`, CI run of commit 1f3b92d), and within 0.046 LSB on all ten seeds of `make seeds` (commit 1f3b92d, table in `doc/design_notes.rst`).
 
-Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it, and the binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the pass takes the INL from 0.147 to 0.180 LSB; with the binary segment at exactly 15/16 of the calibrated mean unit the same trims would give 0.106 LSB, because the binary sum sits 0.66% below 15/16 of the mean unit after the pass. On seed 2 it takes 0.130 LSB to 0.238 LSB with the binary segment within 0.04% of its ideal. There the units read 37.9 codes on average against the spare's 40, from which REF is set after reset, so the residue reaches a whole step at unit 14 and that unit's trim moves, and a die that is already near the chain's floor cannot gain. Over the ten seeds the binary sum after the pass ranges from -1.20% to +0.32% of 15/16 of the mean unit; on seed 10 (0.210 to 0.317 LSB) an exact binary segment would give 0.159 LSB. That spread comes from the common replica and its copy (0.60% sigma at tt, -40 C over 30 samples) and is open in the design notes. These figures are from `make seeds` at commit 1f3b92d, whose samples 1 and 2 are the two seeds that CI runs.
+Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it, and the binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the pass takes the INL from 0.147 to 0.180 LSB; with the binary segment at exactly 15/16 of the calibrated mean unit the same trims would give 0.106 LSB, because the binary sum sits 0.66% below 15/16 of the mean unit after the pass. On seed 2 it takes 0.130 LSB to 0.238 LSB with the binary segment within 0.04% of its ideal. There the units read 37.9 codes on average against the spare's 40, from which REF is set after reset, so the residue reaches a whole step at unit 14 and that unit's trim moves, and a die that is already near the chain's floor cannot gain. Over the ten seeds the binary sum after the pass ranges from -1.20% to +0.32% of 15/16 of the mean unit; on seed 10 (0.210 to 0.317 LSB) an exact binary segment would give 0.159 LSB. That spread comes from the common replica and its copy (0.60% sigma at tt, -40 C over 30 samples) and is open in the design notes. These figures are from `make seeds` at commit 1f3b92d, whose samples 1 and 2 are the two seeds that CI runs. The bias replica and the twelve-unit binary replica came later and change every sample: in the CI run of commit 1f64b7a the pass takes sample 1 from 0.363 to 0.152 LSB and sample 2 from 0.170 to 0.160 LSB, within 0.010 and 0.018 LSB of the prediction, and the ten-seed record has not been run again.
 
 The arithmetic fed with the currents alone, through a SAR quantiser fitted to the codes, is printed too (`calibrate.codes_from_currents`, `calibrate.trims_from_currents_differ`). Nominal units sit near an error of 2 fine units, where the residue meets a tie every other unit, so one code off moves the residue by a quarter step and flips later ties; `mismatch.sar_error_fine` holds the codes to the currents within two fine units.
 
@@ -121,4 +124,4 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | `make sim BENCH=tran CORNER=ss_n40C_1v62` | One bench at one corner |
 | `make signoff` | The whole sign-off run |
 
-`make test` took 39.7 minutes and 208 CPU-minutes on 8 cores in the CI run of commit 1f3b92d, most of it in the two `calibrate` runs (about 36 minutes each), so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+`make test` took 43.0 minutes and 230 CPU-minutes on 8 cores in the CI run of commit 1f64b7a, most of it in the two `calibrate` runs (about 39 minutes each), so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
