@@ -166,7 +166,7 @@ Binary sum against the units with mismatch (open)
       other draws. Carry error 0.0037, 0.0197 and 0.0144 LSB at tt, ss and
       ff and 0.0025 to 0.0119 LSB at the crossings, ``stage.bow_lsb``
       0.0005 LSB at tt. The block draws 250 uA against 70 uA and has
-      8,934 um2 of gate area against 3,182 um2. This is the design kept.
+      8,934 um2 of gate area against 3,182 um2. It was kept until attempt 4.
    2. The same with W = 24 um mirror devices was estimated at 0.233% for the
       block alone, about 0.25% in all, for 1,920 um2 more. Not run.
    3. A divider with no PMOS copy: a replica of 16 units (64 segments) under
@@ -181,9 +181,41 @@ Binary sum against the units with mismatch (open)
       stopped (``tran``), against 0.45 and 0.69 uA without it, and ff, 85 C
       was not run. Its outputs drooped 17% in a summing-node dip faster than
       its loop (DC, follower gate frozen), against 0.19% for a unit.
+   4. Attempt 1 with W = 32, L = 4 um mirror devices, degeneration devices of
+      W = 2, L = 10 um, and a splitter of 48 stacks of two W = 5, L = 20 um
+      devices in series. The degeneration devices are longer rather than
+      wider, because a wider one lowers the drop and the degeneration with
+      it, and the mirror's threshold mismatch is now divided by about four.
+      0.232% on the 30 samples and 0.225% over 120 (the 30 samples and those
+      of ``--seed 2`` to ``4``), against 0.302% and 0.270% for attempt 1 on
+      the same draws. On the 30 samples the replica with the mean of the
+      units stays at 0.175%, the mirror falls from 0.206% to 0.141% and the
+      splitter from 0.128% to 0.067% (sense sources in copies of the
+      ``tracking`` decks). Carry error 0.0044, 0.0234 and 0.0111 LSB at tt,
+      ss and ff, and 0.0021 to 0.0193 LSB with ss and ff at the other
+      temperature, supply or both. ``stage.bow_lsb`` is 0.0008 LSB and
+      ``stage.margin_mv`` 98.9 mV at tt. The block still draws 244 uA at tt
+      (attempt 1 reads the same in ``tracking``) and has 22,584 um2 of gate
+      area. At ss, 85 C, 1.62 V the mirror's output cascode keeps 65 mV
+      above its saturation voltage (62 mV before) and the replica cascode
+      75 mV (163 mV), and rp sits at 0.51 V at ss (0.57 V before). The upper
+      devices of the stacks come last in ``binary_array``, so every other
+      device in ``tracking`` keeps its draw. In the macro ``binary_array``
+      comes before the steer cells, so ``mismatch`` draws differently for
+      every device after it. Two variants came first. The same mirror with
+      single W = 5, L = 20 um splitter devices gave 0.268%, 16,284 um2 and a
+      carry error of 0.0030, 0.0214 and 0.0126 LSB, because at a fixed
+      current per square the splitter's threshold term falls with length,
+      not width (0.128% to 0.118%). Stacks of W = 2.5 um devices with W = 4 um
+      cascodes gave 0.231% with 16,394 um2, but they raised the splitter's
+      gate by 0.14 V, and at ss, 85 C, 1.62 V the mirror's output cascode
+      fell 73 mV into triode and the carry error rose to 0.047 LSB. This is
+      the design kept (``tracking``, tt at -40 C, 30 samples, and tt, ss and
+      ff without samples).
 
-   The replica's segment count bounds the sigma, and its current grows with
-   it, so the row stands in ``signoff/pending`` at 0.302%.
+   With attempt 4 the row is met on its 30 samples. The replica and the mean
+   of the units are now the largest term, and a replica of more units would
+   cut it only with more current.
 
 Steer cells
 -----------
