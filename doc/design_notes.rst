@@ -590,6 +590,132 @@ Bus ports in xschem netlists
    xschem joins a bus port's bits with commas on the ``.subckt`` line, which
    ngspice takes as one node. The build splits them after netlisting.
 
+Controller flow
+---------------
+
+The ``flow`` bench (``benches/flow.py``) takes ``lamcaldac_ctrl`` through the
+stock OpenROAD-flow-scripts flow in ``$FLOW_HOME`` for sky130hd, and reads the
+routed design at the slow and fast corners. It copies the RTL and the files of
+``benches/flow/`` (``config.mk``, the SDC, two hook scripts and the readout
+script ``slack.tcl``) into a run
+folder, which is the bench's own folder under ``signoff`` or a new folder in
+/tmp when you run ``python3 benches/flow.py`` by hand, and runs each stage with
+``make`` and the flow's own Makefile there. Nothing is written into
+``$FLOW_HOME`` or the repository. The bench prints each stage as it starts, and
+the make output of each stage goes to ``make_STAGE.log`` in the run folder.
+
+The settings that differ from the flow's defaults are these:
+
+Front end
+   ``SYNTH_HDL_FRONTEND = slang``, because the default Verilog front end
+   rejects the controller's SystemVerilog. The bench runs make with
+   ``TMPDIR=/tmp``, because Yosys's abc hangs where TMPDIR is long.
+
+Corners
+   ``CORNERS = slow fast`` with the PDK's sky130_fd_sc_hd Liberty at
+   ``ss_n40C_1v60`` and ``ff_100C_1v95``, the nearest views to the macro's
+   corners. The flow otherwise times and repairs at tt alone.
+
+Clock and derate
+   A 100 ns clock on clk, and ``set_timing_derate -early 0.95`` and
+   ``-late 1.05`` on every delay.
+
+Port delays
+   The delays follow the Ports table, counted from the rising edge at the
+   clk pin. The steer outputs must settle before the falling edge, at which
+   the steer latches pass them, and must not change within 2 ns of the
+   rising edge, because the latches close up to 1.3 ns after it. Note that
+   the 2 ns is a negative minimum output delay: a positive one checks
+   nothing. pd and rst_n enter only synchronisers, so they keep a setup
+   bound and have no hold check.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ports
+        - Maximum delay, ns
+        - Minimum delay, ns
+      * - code, cal_en, cmp (inputs)
+        - 20
+        - 0
+      * - pd, rst_n (inputs)
+        - 0
+        - no hold check
+      * - d, w, t1, t2, b (steer outputs)
+        - 50
+        - -2.0
+      * - fine, sar_rst, strobe, pd_a, pass_done (outputs)
+        - 20
+        - 0
+
+Hold margin
+   ``HOLD_SLACK_MARGIN = 0.3``. A trial run with 0.1 ns left the routed hold
+   slack at 0.07 ns at the fast corner.
+
+Timing repair after the tree
+   ``SKIP_CTS_REPAIR_TIMING = 1``, and ``POST_CTS_TCL`` runs
+   ``benches/flow/post_cts.tcl``, which reads the SDC again with the clock
+   propagated before it repairs and legalises. Repair then sees the tree's
+   latency. The stage drops ``SDC_FILE``, so the path is passed as
+   ``CONTROLLER_SDC``.
+
+conb_1 padding
+   ``benches/flow/padding.tcl`` gives ``sky130_fd_sc_hd__conb_1`` one free
+   site on each side before every legalisation (the ``PRE_*_TCL`` hooks of
+   detailed placement, placement repair, clock tree and global route),
+   because conb_1 beside some cells breaks npc.2 in the GDS.
+
+Threads
+   ``NUM_CORES = 2``, so that the flow runs beside the other benches.
+
+The bench reads ``6_final.odb`` with ``6_final.spef`` in openroad, reads the
+SDC again over the flow's copy, and takes each corner's worst slack from
+``report_checks -path_delay max`` (or ``min``) ``-scenes slow`` (or ``fast``)
+``-format slack_only``, over every path group. ``report_worst_slack -corner``
+stops with STA-0562 in this OpenROAD. ``flow.violations`` is
+``detailedroute__route__drc_errors`` from ``5_2_route.json`` plus the nets
+listed in ``drt_antennas.log``, whose count must equal the last antenna check
+in the route log. A missing report, a line that cannot be read or a failed
+stage stops the bench with an error.
+
+The figures below are from one run of the bench at commit 4c04f12 on
+2026-12-21 (``signoff sim signoff/lamcaldac.toml flow --corner
+tt_025C_1v80``, two cores). The flow took 17.7 minutes, 15.2 of them in
+routing. Synthesis gave 1,861 cells with 286 registers, and the routed block
+has 2,377 cells (taps, fillers and decaps left out) on a die of 210.4 by
+210.4 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (``ss_n40C_1v60``)
+     - fast (``ff_100C_1v95``)
+   * - worst setup slack, ns
+     - 15.46
+     - 29.07
+   * - worst hold slack, ns
+     - 0.93
+     - 0.30
+   * - worst hold slack at the steer outputs, ns
+     -
+     - 0.46
+   * - routing DRC errors
+     - 0
+     -
+   * - antenna violations
+     - 0
+     -
+
+The clock tree reaches all 286 registers through 36 buffers, three on every
+path, and its setup skew at the finish is 0.20 ns. After the tree, 156
+endpoints missed hold at the fast corner by up to 1.30 ns, the worst of
+them at the steer outputs, and the repair after the tree added 160 hold
+buffers. The repair at global routing found no hold miss. The worst setup
+path runs from the SAR code registers, clocked on the falling edge, to REF,
+so it has half a clock. Note that ``report_checks`` prints slack to 10 ps,
+and ``6_report.json`` gives 0.296 ns for the same hold.
+
 Crossed corners
 ---------------
 
