@@ -59,8 +59,9 @@ Full scale 2.5% high
    and +0.093 to +0.131% at the four crossings (nominal devices, schematic
    with the unit array extracted). A half-width segment for the half step
    gave +0.16 to +0.28%. The trim step is now a sixty-fourth of the main
-   source, 3.85 to 3.96 f over the corners and crossings. It stays exactly
-   four codes of the fine DAC, whose bias is built from vbt segments too.
+   source, 3.85 to 3.96 f over the corners and crossings (``tracking``).
+   The fine DAC's sink is a vbt segment too, so the step tracks it by
+   construction, which no bench measures on its own.
    With mismatch the gain error has 0.54% sigma (tt, -40 C, 30 samples),
    mostly the bias diode's own four segments against the 64 of the units.
 
@@ -146,7 +147,7 @@ Fine DAC DNL at -40 C
    sigma (tt, -40 C, samples 1 to 30). W = 2, L = 20 um, at a lower gm/I,
    gives 0.495 f.
 
-Binary sum against the units with mismatch (open)
+Binary sum against the units with mismatch
    With mismatch the binary sum had 0.55% sigma against 15/16 of the mean
    unit at its mean trim (``tracking.binary_error_pct``, tt, -40 C, the 30
    samples of the ``binary_match`` row), because the common replica of two
