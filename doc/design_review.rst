@@ -387,13 +387,13 @@ not built yet names that part, which stands in ``signoff/pending``.
      - The binary sum had 0.585% sigma against the mean unit (tt, -40 C), set
        by the common replica and its PMOS copy: 0.25 LSB at codes 15 and 240
        at 3 sigma against a 0.1 LSB budget.
-     - A replica of 12 mean-trim units into a degenerated 4:1 PMOS mirror and
-       a splitter of 48 devices at 1 uA. The sigma fell to 0.302% on the 30
-       samples, still over 0.25%. A divider with no PMOS copy reached 0.231%
-       over 120 seeds but was not kept (area, current, power-down current).
+     - A replica of 12 mean-trim units into a degenerated 4:1 PMOS mirror
+       (W = 32, L = 4 um) and a splitter of 48 stacks of two W = 5, L = 20 um
+       devices at 1 uA, 22,584 um2 of gate area. A divider with no PMOS copy
+       was tried and not kept (area, current, power-down current).
      - Row ``binary_match`` (sigma of ``tracking.binary_error_pct`` over 30
-       samples at tt, -40 C), which stands in signoff/pending with its
-       attempts in the design notes.
+       samples at tt, -40 C): 0.232% against 0.25 (commit e41a3df), with the
+       four attempts in the design notes.
    * - 58
      - minor
      - No crossing at ss with 1.62 V and 85 C, where ``tran`` settles the
