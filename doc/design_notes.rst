@@ -414,7 +414,9 @@ Fine DAC bias wake (open)
    diode's own time constant C/gm: 0.94 us at tt, 0.71 us at ss and 1.13 us
    at ff (operating points of sar_frontend with ideal bias). ``sar_dev``
    judges vgf settled within 0.2 mV of its level before power-down (about
-   0.08 f at the balance code) and at tt finds no crossing in its window.
+   0.08 f at the balance code) at the last exit from that band. With the
+   bias stand-ins ramping back over 0.45 us it read 8.54, 8.09 and 9.02 us
+   at tt, ss and ff with the passive diode.
    With the delay cut to 32 clocks, slot 0 converted the spare at codes 48
    and 56 against about 40 at tt (``mismatch``, samples 1 and 2), so the
    start delay stays at 64 clocks. A wake within 1.5 us of pd_a needs vgf
@@ -436,10 +438,41 @@ Fine DAC bias wake (open)
       16 to 22 uA follower and put d above vgf at ff with 3 uA. The best
       variant settled in 1.42, 0.64 and 2.09 us at tt, ss and ff with about
       50 uA more in the cal path (own wake decks, nominal devices).
+   3. Regulated gate with parked nodes. XMpcd's drain and the cascoded sink
+      meet on node sense, which carries a 26 by 26 um MIM capacitor (Cs) and
+      drives vgf through an LVT follower XMfo (W = 80, L = 0.35 um, body at
+      vgf). The follower's load is the diode XMfp (LVT, W = 24, L = 1 um),
+      which sets about 17 uA at every corner because it sees the same gate
+      voltage as XMfd. In power-down sense and vcp are held at vssa, vgf at
+      vdda, and the follower (XMfs) and vcp's diode (XMcs) are cut, so no
+      node keeps charge and the state after reset is the power-down state.
+      At the wake a delayed copy of pd_b lifts sense through Ck (16 by 16 um)
+      to about 0.3 to 0.45 V, and XMpark holds vcp low until vcp_hold
+      (XMhn, L = 10 um, on Ch) falls, so XMpcd and the unit cascodes conduct
+      while vbt ramps. ``sar_dev`` read 0.97, 1.22 and 1.29 us at tt, ss and
+      ff, with 16.5, 17.0 and 16.1 uA more in the cal path, a power-down
+      current of 0.006, 0.006 and 0.018 uA, and crossings within 0.19 f of
+      the passive diode's. A wake deck of sar_frontend with the same
+      stand-ins and pd_a high from the start woke within 5 ns of a wake from
+      a 3 us power-down at each corner. The loop crosses over at 0.74, 0.83
+      and 0.66 MHz with 63, 68 and 61 degrees of phase margin and 9.7, 11.7
+      and 9.0 dB of gain margin. The crossover is held below about 1 MHz by
+      XMfd itself. The charge in its 20 um channel couples vgf into sense
+      with the opposite sign to its gm, which by estimate puts a
+      right-half-plane zero near 1 MHz at tt, and the path from vgf to sense
+      lags 22, 19 and 28 degrees beyond its integrator at 1 MHz. A deck of
+      the bias alone lost the same phase at tt with XMpcd shorted, so the
+      cascode is not the cause. The rest of the wake goes to the spread of
+      sense over the corners, 0.31 V at ss to 1.52 V at ff, which no single
+      kick matches. At ss sense is too low for the sink's cascode, so XMsa
+      sees 0.23 V against 0.32 V at tt and
+      code_step_error_fine rose from 0.36 to 0.39. Removing that cascode
+      instead made the sink 5% heavy at tt and moved every crossing by two
+      codes. This is the fine DAC bias in sar_frontend now.
 
-   ``sar_dev`` also takes its wake times at the first crossing of the target
-   level, so a wake that undershoots and returns would read early; the last
-   exit from the band is the figure to use once the wake is rebuilt.
+   The start delay is still 64 clocks. vref_sar takes 3.17, 3.74 and 2.61 us
+   to stay within 2 mV in the same runs (see "SAR path still waking at the
+   first strobes"), so a 32-clock delay also needs a faster divider.
 
 Measurement path
 ----------------

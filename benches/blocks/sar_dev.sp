@@ -2,6 +2,7 @@ SAR calibration path, sar_frontend with comparator
 
 .param tc=100n t3={3*tc} t0=1u
 .param tscan={t0+96*t3} tpd={tscan+0.5u} twake={tpd+3u}
+.param tramp=0.45u
 .param foff=62.5n
 
 * Tighten the time step at each strobe, because a coarse step across the latch
@@ -14,12 +15,14 @@ vfe vdda_fe 0 {vdd}
 vcmp vdda_cmp 0 {vdd}
 
 * stand in for the bias, off in power-down
-ibn vdda vbn pwl(0 16u {tpd} 16u {tpd+1n} 0 {twake} 0 {twake+1n} 16u)
+* The bias block takes about 0.45 us to return after pd_a falls, so each
+* current ramps back over tramp rather than stepping.
+ibn vdda vbn pwl(0 16u {tpd} 16u {tpd+1n} 0 {twake} 0 {twake+tramp} 16u)
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-ibt vdda vbt pwl(0 4u {tpd} 4u {tpd+1n} 0 {twake} 0 {twake+1n} 4u)
+ibt vdda vbt pwl(0 4u {tpd} 4u {tpd+1n} 0 {twake} 0 {twake+tramp} 4u)
 xbt vbt vbt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xbtoff vbt pd_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ibc vdda vbnc pwl(0 4u {tpd} 4u {tpd+1n} 0 {twake} 0 {twake+1n} 4u)
+ibc vdda vbnc pwl(0 4u {tpd} 4u {tpd+1n} 0 {twake} 0 {twake+tramp} 4u)
 xbc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xbnoff vbn pd_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcoff vbnc pd_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,8 +95,8 @@ let gain = (v(xcg.d2) - v(xcg.d1)) / 4m
 echo "preamp_gain = $&gain"
 
 save v(cmp) v(cal) v(vref_sar) v(xfe.vgp) v(xfe.vgf) i(vfe) i(vcmp)
-echo "transient: three scans, power-down, wake"
-tran 1n 39u 0 2n
+echo "transient: three scans, power-down, wake, 12 us to settle"
+tran 1n 46u 0 2n
 
 * resample on a 1 ns grid so that samples can be indexed
 linearize v(cmp) v(cal) v(vref_sar) v(xfe.vgp) v(xfe.vgf) i(vfe) i(vcmp)
@@ -186,24 +189,38 @@ if cmp_pd > 0.1
 end
 
 echo "wake: vref_sar within 2 mV, mirror and fine DAC gates within 0.2 mV of their level before the scans"
+* Take each wake time at the last exit from its band, so that a node which
+* crosses early and then rings or drifts back out is not read as settled.
 let kb0 = floor((0.5u - tl[0])/dt)
 let kb1 = floor((0.9u - tl[0])/dt)
-let vref_target = mean(v(vref_sar)[kb0,kb1]) - 2m
-let vgp_target = mean(v(xfe.vgp)[kb0,kb1]) + 0.2m
-let vgf_target = mean(v(xfe.vgf)[kb0,kb1]) + 0.2m
-let t_vref = -1
-let t_vgp = -1
-let t_vgf = -1
-meas tran t_vref when v(vref_sar)=$&vref_target rise=1 from=$&twake
-meas tran t_vgp when v(xfe.vgp)=$&vgp_target fall=1 from=$&twake
-meas tran t_vgf when v(xfe.vgf)=$&vgf_target fall=1 from=$&twake
-if (t_vref < 0) | (t_vgp < 0) | (t_vgf < 0)
-  echo "error: a wake crossing was not found"
-  let fails = fails + 1
+let kw = floor((twake - tl[0])/dt)
+let kend = length(tl) - 1
+let idx = vector(length(tl))
+let wake_us = vector(3)
+let n = 0
+foreach node vref_sar xfe.vgp xfe.vgf
+  let x = v($node)
+  let band = 0.2m
+  if n = 0
+    let band = 2m
+  end
+  let level = mean(x[kb0,kb1])
+  let outside = abs(x - level) gt band
+  if outside[kend] > 0.5
+    echo "error: $node is outside its band at the end of the record"
+    let fails = fails + 1
+  end
+  let late = outside[kw,kend] * idx[kw,kend]
+  let klast = vecmax(late)
+  let wake_us[n] = 0
+  if klast > 0
+    let wake_us[n] = (tl[klast] + dt - twake) * 1e6
+  end
+  let n = n + 1
 end
-let vref_wake_us = (t_vref - twake) * 1e6
-let mirror_wake_us = (t_vgp - twake) * 1e6
-let fine_bias_wake_us = (t_vgf - twake) * 1e6
+let vref_wake_us = wake_us[0]
+let mirror_wake_us = wake_us[1]
+let fine_bias_wake_us = wake_us[2]
 echo "vref_wake_us = $&vref_wake_us"
 echo "mirror_wake_us = $&mirror_wake_us"
 echo "fine_bias_wake_us = $&fine_bias_wake_us"
