@@ -12,7 +12,7 @@ rclk clksource clk 200
 * controls from the stimulus file
 astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0] stimulus
 .model stimulus d_source(input_file="$ROOT/build/stimuli/calibrate.stim")
-.tran 0.2n 38.2u 0 10n
+.tran 0.2n 35.6u 0 10n
 
 .control
 save voutp voutn pass_done xdut.strobe xdut.cmp

@@ -12,7 +12,7 @@ rclk clksource clk 200
 * controls from the stimulus file
 astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0] stimulus
 .model stimulus d_source(input_file="$ROOT/build/stimuli/mismatch.stim")
-.tran 0.2n 11u 0 5n
+.tran 0.2n 8.2u 0 5n
 
 .control
 save voutp voutn clk xdut.strobe xdut.cmp xdut.w_0 xdut.w_1 xdut.w_2 xdut.w_3

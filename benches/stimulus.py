@@ -35,7 +35,7 @@ BIT_CLOCKS = 2
 SLOT_CLOCKS = 18
 
 # Clocks of the calibrate bench; measure.py reads the same table
-CALIBRATE = {"raw": 26, "raw_clocks": 1, "enable": 72, "hold": 362, "calibrated": 364, "calibrated_clocks": 1}
+CALIBRATE = {"raw": 24, "raw_clocks": 1, "enable": 41, "hold": 336, "calibrated": 338, "calibrated_clocks": 1}
 
 
 def calibrate():
@@ -82,7 +82,7 @@ def tran():
     return stimulus
 
 
-MISMATCH = {"zero": 26, "full": 36, "mid": 72, "end": 110}
+MISMATCH = {"zero": 24, "full": 30, "mid": 40, "end": 82}
 
 
 def mismatch():

@@ -32,9 +32,9 @@ module lamcaldac_ctrl (
     localparam int FIRST_STROBE = 6;
     localparam int LAST_STROBE  = 16;
     localparam int LAST_PHASE   = 17;
-    // The fine DAC's bias gate needs about 6 us to settle after a wake at ss,
-    // -40 C, so calibration waits 64 clocks after pd_a falls
-    localparam logic [5:0] START_COUNT = 6'd63;
+    // The fine DAC's bias settles within 1.3 us of pd_a falling, so calibration
+    // waits 32 clocks
+    localparam logic [5:0] START_COUNT = 6'd31;
 
     typedef logic signed [11:0] value_t;
 

@@ -6,7 +6,7 @@ module ctrl_tb;
 
     localparam int PERIOD = 100;
     localparam int LAST_PHASE = 17;
-    localparam int START_CLOCKS = 64;
+    localparam int START_CLOCKS = 32;
     localparam int WATCHDOG_CLOCKS = 40000;
 
     logic       clk = 1'b0;
