@@ -2,7 +2,8 @@
 
 Integer arithmetic in quarter fine units, exactly as the controller keeps it:
 a SAR code m is 4 m quarters, a trim step is 16 quarters (4 fine units) and
-the residue saturates at 64 quarters (16 fine units).
+the residue saturates at 64 quarters (16 fine units). Unit and spare errors
+are absolute codes, so a REF move leaves the spare's stand-in trim alone.
 """
 
 import math
@@ -50,8 +51,8 @@ def servo_step(trim_sum):
 class Controller:
     """Trims, recorded errors, residue and REF as the controller holds them after reset."""
     trims: list = field(default_factory=lambda: [TRIM_RESET] * (UNITS + 1))
-    unit_errors: list = field(default_factory=lambda: [0] * (UNITS + 1))
-    spare_error: int = 0
+    unit_errors: list = field(default_factory=lambda: [QUARTERS * BALANCE] * (UNITS + 1))
+    spare_error: int = QUARTERS * BALANCE
     residue: int = 0
     reference: int = QUARTERS * BALANCE
     reference_pending: bool = True
@@ -59,18 +60,20 @@ class Controller:
     def measure_spare(self, code):
         measured = QUARTERS * code
         if self.reference_pending:
+            # Units not yet measured are taken to sit at REF
             self.reference = clamp(measured - SPARE_OFFSET, 0, REF_MAX)
+            self.unit_errors = [self.reference] * (UNITS + 1)
             self.reference_pending = False
-        self.spare_error = measured - self.reference
+        self.spare_error = measured
         self.residue = 0
 
     def measure_unit(self, unit, code):
+        measured = QUARTERS * code
         present = self.trims[unit]
-        error = QUARTERS * code - self.reference
-        total = error + self.residue
+        total = measured - self.reference + self.residue
         steps = clamp(round_steps(-total), -present, 3 - present)
         self.trims[unit] = present + steps
-        self.unit_errors[unit] = error + TRIM_STEP * steps
+        self.unit_errors[unit] = measured + TRIM_STEP * steps
         self.residue = clamp(total + TRIM_STEP * steps, -RESIDUE_MAX, RESIDUE_MAX)
 
     def end_pass(self):

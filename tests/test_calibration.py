@@ -18,20 +18,21 @@ def spare_at_42():
 def test_reference_is_taken_from_the_first_spare_code():
     controller = spare_at_42()
     assert controller.reference == 4 * 42 - 8
-    assert controller.spare_error == 8
+    assert controller.spare_error == 4 * 42
+    assert controller.unit_errors[1:] == [160] * 15
     controller.measure_spare(44)
     assert controller.reference == 160
-    assert controller.spare_error == 16
+    assert controller.spare_error == 4 * 44
 
 
 def test_residue_carries_and_a_tie_keeps_the_trim():
     controller = spare_at_42()
     controller.measure_unit(1, 41)
-    assert (controller.trims[1], controller.residue, controller.unit_errors[1]) == (2, 4, 4)
+    assert (controller.trims[1], controller.residue, controller.unit_errors[1]) == (2, 4, 164)
     controller.measure_unit(2, 41)
     assert (controller.trims[2], controller.residue) == (2, 8)
     controller.measure_unit(3, 41)
-    assert (controller.trims[3], controller.residue, controller.unit_errors[3]) == (1, -4, -12)
+    assert (controller.trims[3], controller.residue, controller.unit_errors[3]) == (1, -4, 148)
 
 
 def test_negative_errors_raise_the_trim():
