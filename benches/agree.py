@@ -11,18 +11,21 @@ from model import calibration as cal  # noqa: E402
 from model import dies as model  # noqa: E402
 
 ELEMENTS = 20
+HOLD = 200e-9
+SAMPLE_BEFORE_END = 5e-9
 
 
-def read_sweep(path, points):
+def settled_levels(path):
+    """Output at the end of each state's hold, one value a state."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise SystemExit(f"error: {os.path.basename(path)}: {error}")
-    if data.shape != (points, 2) or not np.all(np.isfinite(data)):
-        raise SystemExit(f"error: {os.path.basename(path)} holds {data.shape}, expected {points} finite points")
-    if not np.allclose(data[:, 0], np.arange(points)):
-        raise SystemExit(f"error: {os.path.basename(path)} does not sweep 0 to {points - 1} in steps of one")
-    return data[:, 1]
+    states = model.CODES + ELEMENTS
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)) or data[-1, 0] < states * HOLD - SAMPLE_BEFORE_END:
+        raise SystemExit(f"error: {os.path.basename(path)} does not cover the {states} states")
+    times = (np.arange(states) + 1) * HOLD - SAMPLE_BEFORE_END
+    return np.interp(times, data[:, 0], data[:, 1])
 
 
 def model_levels(elements):
@@ -35,8 +38,8 @@ def model_levels(elements):
 
 
 def main(folder):
-    transistors = read_sweep(os.path.join(folder, "agree_codes.txt"), model.CODES)
-    swept = read_sweep(os.path.join(folder, "agree_elements.txt"), ELEMENTS)
+    levels = settled_levels(os.path.join(folder, "agree_output.txt"))
+    transistors, swept = levels[:model.CODES], levels[model.CODES:]
 
     # One element on against none: twice its current through the feedback resistor
     elements = (swept - swept[0]) / 2

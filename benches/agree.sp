@@ -1,4 +1,4 @@
-lamcaldac agree: element currents and every code of the analog macro, static
+lamcaldac agree: element currents and every code of the analog macro, held in turn
 .include ../spice/dac_core.sp
 .include ../spice/output_stage.sp
 
@@ -10,36 +10,37 @@ iref0 refdiode 0 16u
 xrefdiode refdiode refdiode refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefmirror iref refdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* static controls as in stage: latches transparent, spare in the cal path,
-* units at trim 2, SAR idle at 40. In mode 0 the cells follow vcode; in
-* mode 1 only element velem is on (units 1 to 15, then binary cells 1, 2,
-* 4 and 8 as 16 to 19, none at 0)
+* the cells follow the stimulus, one state every 200 ns: the 256 codes, then
+* no element, then units 1 to 15 and binary cells 1, 2, 4 and 8 alone; the
+* latches stay transparent with clk low, the spare sits in the cal path, the
+* units at trim 2 and the SAR idles at 40
 vclk clk 0 0
 vpd pd_a 0 0
-vcode code 0 dc 0
-velem elem 0 dc 0
-vmode mode 0 dc 0
 vd0 d0 0 0
-bd1 d1 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 15.5) + v(mode) * u(v(elem) - 0.5) * u(1.5 - v(elem)))
-bd2 d2 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 31.5) + v(mode) * u(v(elem) - 1.5) * u(2.5 - v(elem)))
-bd3 d3 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 47.5) + v(mode) * u(v(elem) - 2.5) * u(3.5 - v(elem)))
-bd4 d4 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 63.5) + v(mode) * u(v(elem) - 3.5) * u(4.5 - v(elem)))
-bd5 d5 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 79.5) + v(mode) * u(v(elem) - 4.5) * u(5.5 - v(elem)))
-bd6 d6 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 95.5) + v(mode) * u(v(elem) - 5.5) * u(6.5 - v(elem)))
-bd7 d7 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 111.5) + v(mode) * u(v(elem) - 6.5) * u(7.5 - v(elem)))
-bd8 d8 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 127.5) + v(mode) * u(v(elem) - 7.5) * u(8.5 - v(elem)))
-bd9 d9 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 143.5) + v(mode) * u(v(elem) - 8.5) * u(9.5 - v(elem)))
-bd10 d10 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 159.5) + v(mode) * u(v(elem) - 9.5) * u(10.5 - v(elem)))
-bd11 d11 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 175.5) + v(mode) * u(v(elem) - 10.5) * u(11.5 - v(elem)))
-bd12 d12 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 191.5) + v(mode) * u(v(elem) - 11.5) * u(12.5 - v(elem)))
-bd13 d13 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 207.5) + v(mode) * u(v(elem) - 12.5) * u(13.5 - v(elem)))
-bd14 d14 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 223.5) + v(mode) * u(v(elem) - 13.5) * u(14.5 - v(elem)))
-bd15 d15 0 v = {vdd} * ((1 - v(mode)) * u(v(code) - 239.5) + v(mode) * u(v(elem) - 14.5) * u(15.5 - v(elem)))
-bremainder remainder 0 v = v(code) - 16 * floor(v(code) / 16 + 1e-6)
-bb0 b0 0 v = {vdd} * ((1 - v(mode)) * (floor(v(remainder) / 1 + 1e-6) - 2 * floor(v(remainder) / 2 + 1e-6)) + v(mode) * u(v(elem) - 15.5) * u(16.5 - v(elem)))
-bb1 b1 0 v = {vdd} * ((1 - v(mode)) * (floor(v(remainder) / 2 + 1e-6) - 2 * floor(v(remainder) / 4 + 1e-6)) + v(mode) * u(v(elem) - 16.5) * u(17.5 - v(elem)))
-bb2 b2 0 v = {vdd} * ((1 - v(mode)) * (floor(v(remainder) / 4 + 1e-6) - 2 * floor(v(remainder) / 8 + 1e-6)) + v(mode) * u(v(elem) - 17.5) * u(18.5 - v(elem)))
-bb3 b3 0 v = {vdd} * ((1 - v(mode)) * (floor(v(remainder) / 8 + 1e-6) - 2 * floor(v(remainder) / 16 + 1e-6)) + v(mode) * u(v(elem) - 18.5) * u(19.5 - v(elem)))
+astates [s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sb0 sb1 sb2 sb3] states
+.model states d_source(input_file="$ROOT/build/stimuli/agree.stim")
+acells [s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sb0 sb1 sb2 sb3]
++ [e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 eb0 eb1 eb2 eb3] cells
+.model cells dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+r1 e1 d1 1k
+r2 e2 d2 1k
+r3 e3 d3 1k
+r4 e4 d4 1k
+r5 e5 d5 1k
+r6 e6 d6 1k
+r7 e7 d7 1k
+r8 e8 d8 1k
+r9 e9 d9 1k
+r10 e10 d10 1k
+r11 e11 d11 1k
+r12 e12 d12 1k
+r13 e13 d13 1k
+r14 e14 d14 1k
+r15 e15 d15 1k
+rb0 eb0 b0 1k
+rb1 eb1 b1 1k
+rb2 eb2 b2 1k
+rb3 eb3 b3 1k
 vw0 w0 0 {vdd}
 vt1_0 t1_0 0 0
 vt2_0 t2_0 0 {vdd}
@@ -111,19 +112,20 @@ xcore vbn vbnc vbt clkl clklb pd_a d15 d14 d13 d12 d11 d10
 * output stage closed at its outputs, as in the macro
 xout arrayp arrayn voutp voutn voutp voutn voutp voutn vbn vbnc pd_a vdda 0 output_stage
 
+cloadp voutp 0 10p
+cloadn voutn 0 10p
+
 * comparator output latch in its reset state
 .nodeset v(xcore.xcomparator.q)=0 v(xcore.xcomparator.qb)={vdd}
 
 * INL differences are read in tens of microvolts
-.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+.option reltol=1e-5 vntol=1e-7
 
+.option klu
 .control
-echo "sweeping the 256 codes"
-dc vcode 0 255 1
-wrdata agree_codes.txt v(voutp)-v(voutn)
-echo "sweeping the elements one at a time"
-alter vmode dc = 1
-dc velem 0 19 1
-wrdata agree_elements.txt v(voutp)-v(voutn)
+echo "stepping the codes and elements"
+save voutp voutn
+tran 1n 55.2u 0 2n
+wrdata agree_output.txt v(voutp)-v(voutn)
 .endc
 .end

@@ -106,7 +106,35 @@ def startup():
     return stimulus
 
 
-STIMULI = {"calibrate": calibrate, "tran": tran, "mismatch": mismatch, "startup": startup}
+# The agree bench holds each state for two clocks' time: every code, then no
+# element, then each of units 1 to 15 and binary cells 1, 2, 4 and 8 alone
+AGREE_HOLD = 200e-9
+AGREE_ELEMENTS = 20
+
+
+def agree_states():
+    states = []
+    for code in range(256):
+        units = [int(code >> 4 >= unit) for unit in range(1, 16)]
+        states.append(units + [(code >> bit) & 1 for bit in range(4)])
+    for element in range(AGREE_ELEMENTS):
+        states.append([int(element == index + 1) for index in range(19)])
+    return states
+
+
+class CellStimulus:
+    def text(self):
+        lines = ["* time d1 to d15, b0 to b3 of the analog macro"]
+        for index, state in enumerate(agree_states()):
+            lines.append(f"{index * AGREE_HOLD:.6e} " + " ".join(f"{bit}s" for bit in state))
+        return "\n".join(lines) + "\n"
+
+
+def agree():
+    return CellStimulus()
+
+
+STIMULI = {"calibrate": calibrate, "tran": tran, "mismatch": mismatch, "startup": startup, "agree": agree}
 
 
 def main(argv):

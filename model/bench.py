@@ -26,7 +26,8 @@ def describe(stats):
              f"trim steps {one:.3f} and {two:.3f} f")
     progress(f"binary sum {stats.binary_sum_mean * 100:+.3f}% with {stats.binary_sum_sigma * 100:.3f}% sigma")
     progress("fine DAC bits " + " ".join(f"{value / model.FINE:.3f}" for value in stats.fine_mean)
-             + " f, sigma " + " ".join(f"{100 * s / m:.2f}%" for s, m in zip(stats.fine_sigma, stats.fine_mean)))
+             + f" f, scale sigma {stats.fine_gain_sigma * 100:.2f}%, bit sigma "
+             + " ".join(f"{100 * sigma:.2f}%" for sigma in stats.fine_sigma))
     progress(f"mirror {stats.mirror_mean / model.FINE:.2f} f; comparator offset {stats.offset_mean:+.3f} f with "
              f"{stats.offset_sigma:.3f} f sigma, drift {stats.drift_mean * 1e3:+.3f} mf/K, noise {stats.noise:.4f} f rms")
 

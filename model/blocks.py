@@ -23,10 +23,11 @@ SECANT_STEPS = 5
 BALANCE_TOLERANCE = 1e-3
 DRIFT_STEP_C = 10.0
 
-# Differential current into the output stage, amperes
+# Differential current into the output stage, amperes; every DC point of the
+# stage needs gmin stepping, so the sweep is coarse and the model interpolates
 STAGE_COMMON = 127.5e-6
 STAGE_SPAN = 127.5e-6
-STAGE_STEP = 0.5e-6
+STAGE_STEP = 127.5e-6 / 16
 
 
 
@@ -68,44 +69,54 @@ def reference_source():
     ]
 
 
-def cells_deck():
-    """Units at every trim, binary copies and fine DAC copies on one bias, DC."""
-    lines = ["lamcaldac model: cell currents", *header_lines(), "vdda vdda 0 {vdd}", *reference_source()]
-
-    # One DC sweep steps trims and fine bits together, so each point starts from the last
-    lines += ["vstep step 0 0",
-              "bt1 t1 0 v = {vdd} * (u(v(step) - 0.5) * u(1.5 - v(step)) + u(v(step) - 2.5) * u(3.5 - v(step)))",
-              "bt2 t2 0 v = {vdd} * u(v(step) - 1.5) * u(3.5 - v(step))"]
+def sweep_sources():
+    """Trims and fine bits set by one swept source, so each DC point starts from the last."""
+    lines = ["vstep step 0 0",
+             "bt1 t1 0 v = {vdd} * (u(v(step) - 0.5) * u(1.5 - v(step)) + u(v(step) - 2.5) * u(3.5 - v(step)))",
+             "bt2 t2 0 v = {vdd} * u(v(step) - 1.5) * u(3.5 - v(step))"]
     for bit in range(FINE_BITS):
         lines.append(f"bf{bit} f{bit} 0 v = {{vdd}} * u(v(step) - {bit + 0.5}) * u({bit + 1.5} - v(step))")
+    return lines
 
-    # Place the unit arrays with their outputs held
+
+def units_deck():
+    """The 192 units at trims 0 to 3 on one bias, DC."""
+    lines = ["lamcaldac model: unit currents", *header_lines(), "vdda vdda 0 {vdd}", *reference_source(), *sweep_sources()]
     for array in range(ARRAYS):
         outputs = " ".join(f"u{array}_{cell}" for cell in reversed(range(CELLS)))
         lines.append(f"xunits{array} vbn vbnc vbt {' '.join(['t1'] * CELLS)} {' '.join(['t2'] * CELLS)} {outputs} 0 unit_array")
         for cell in range(CELLS):
             lines.append(f"vu{array}_{cell} u{array}_{cell} 0 {{vdd/2 - {OUTPUT_DROP}}}")
 
-    # Place the binary copies
+    # A 1 TOhm shunt on every node lets the bias converge without gmin stepping
+    lines.append(".option rshunt=1e12")
+    control = [".control", "set noaskquit", "dc vstep 0 3 1"]
+    for step in range(4):
+        for array in range(ARRAYS):
+            for cell in range(CELLS):
+                control.append(f"let x = -vu{array}_{cell}#branch[{step}]")
+                control.append(f"echo \"@unit {array * CELLS + cell} {step} $&x\"")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def elements_deck():
+    """Binary copies and fine DAC copies on the same bias, DC; step k + 1 turns fine bit k on alone."""
+    lines = ["lamcaldac model: binary and fine DAC currents", *header_lines(), "vdda vdda 0 {vdd}", *reference_source(),
+             *sweep_sources()]
     for copy in range(BINARY_COPIES):
         outputs = " ".join(f"b{copy}_{bit}" for bit in reversed(range(4)))
         lines.append(f"xbinary{copy} vbn vbnc vbt {outputs} vdda 0 binary_array")
         for bit in range(4):
             lines.append(f"vb{copy}_{bit} b{copy}_{bit} 0 {{vdd/2 - {OUTPUT_DROP}}}")
 
-    # Place the front ends with cal held at the vref_sar level
+    # Hold cal at the vref_sar level
     fine = " ".join(f"f{bit}" for bit in reversed(range(FINE_BITS)))
     for copy in range(FRONTEND_COPIES):
         lines.append(f"xfront{copy} cal{copy} vref{copy} {fine} 0 vbn vbnc vbt pd_a vdda 0 sar_frontend")
         lines.append(f"vcal{copy} cal{copy} 0 {{vdd/2}}")
-
-    # Steps 0 to 3 set trims 0 to 3; step k + 1 turns fine bit k on alone
+    lines.append(".option rshunt=1e12")
     control = [".control", "set noaskquit", f"dc vstep 0 {FINE_BITS} 1"]
-    for step in range(4):
-        for array in range(ARRAYS):
-            for cell in range(CELLS):
-                control.append(f"let x = -vu{array}_{cell}#branch[{step}]")
-                control.append(f"echo \"@unit {array * CELLS + cell} {step} $&x\"")
     for copy in range(BINARY_COPIES):
         for bit in range(4):
             control.append(f"let x = -vb{copy}_{bit}#branch[0]")
@@ -213,17 +224,26 @@ def read_columns(path, columns):
     return data[:, 0], data[:, 1::2]
 
 
-def simulate(folder, temperature, progress=print):
-    progress("block simulations: 192 units at four trims, binary and fine DAC copies")
-    text = run_deck(folder, "cells", cells_deck())
+def read_log(folder, name, text):
+    """The output that an earlier run of the deck left in folder."""
+    with open(os.path.join(folder, name + ".log")) as handle:
+        return handle.read()
+
+
+def simulate(folder, temperature, progress=print, runner=run_deck):
+    # The bias is the first instance of each deck, so both decks draw the same bias
+    progress("block simulations: 192 units at four trims")
+    text = runner(folder, "units", units_deck())
     units = parse_tagged(text, "unit", (ARRAYS * CELLS, 4))
+    progress("block simulations: binary and fine DAC copies")
+    text = runner(folder, "elements", elements_deck())
     binary = parse_tagged(text, "binary", (BINARY_COPIES, 4))
     cal = parse_tagged(text, "cal", (FRONTEND_COPIES, FINE_BITS + 1))
     mirror = cal[:, 0]
     fine = cal[:, 1:] - mirror[:, None]
 
     progress("block simulations: comparator offset at two temperatures and input noise")
-    text = run_deck(folder, "comparator", comparator_deck(temperature))
+    text = runner(folder, "comparator", comparator_deck(temperature))
     cold = parse_tagged(text, "cold", (COMPARATOR_COPIES, 2), per_line=2)
     warm = parse_tagged(text, "warm", (COMPARATOR_COPIES, 2), per_line=2)
     for name, found in (("corner", cold), ("warm", warm)):
@@ -234,7 +254,7 @@ def simulate(folder, temperature, progress=print):
     noise = parse_tagged(text, "noise", (1,))[0]
 
     progress("block simulations: output stage over the full swing")
-    run_deck(folder, "stage", stage_deck())
+    runner(folder, "stage", stage_deck())
     # idiff moves current from sumn to sump, so the summing nodes' sink difference is -2 idiff
     swept, output = read_columns(os.path.join(folder, "stage.txt"), 1)
     order = np.argsort(-2 * swept)

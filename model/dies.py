@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from model import calibration as cal
 
@@ -32,7 +33,8 @@ class Statistics:
     binary_split_mean: np.ndarray   # (4,) share of each binary cell in the sum
     binary_split_sigma: np.ndarray
     fine_mean: np.ndarray       # (6,) fine DAC bit currents
-    fine_sigma: np.ndarray
+    fine_gain_sigma: float      # relative sigma of the fine DAC's scale, common to its bits
+    fine_sigma: np.ndarray      # (6,) relative sigma of each bit about that scale
     mirror_mean: float
     mirror_sigma: float
     offset_mean: float          # comparator offset, fine units
@@ -56,6 +58,9 @@ def statistics(blocks):
     mean_trim = 0.5 * (units[:, 1] + units[:, 2]).mean()
     binary_sum = blocks.binary.sum(axis=1)
     split = blocks.binary / binary_sum[:, None]
+
+    # The fine DAC's diode sets the scale of every bit of a copy
+    gain = blocks.fine.sum(axis=1) / blocks.fine.sum(axis=1).mean()
     return Statistics(
         trim_current=units.mean(axis=0),
         main_sigma=float(units[:, 0].std(ddof=1) / units[:, 0].mean()),
@@ -65,7 +70,8 @@ def statistics(blocks):
         binary_split_mean=split.mean(axis=0),
         binary_split_sigma=split.std(axis=0, ddof=1),
         fine_mean=blocks.fine.mean(axis=0),
-        fine_sigma=blocks.fine.std(axis=0, ddof=1),
+        fine_gain_sigma=float(gain.std(ddof=1)),
+        fine_sigma=(blocks.fine / (gain[:, None] * blocks.fine.mean(axis=0))).std(axis=0, ddof=1),
         mirror_mean=float(blocks.mirror.mean()),
         mirror_sigma=float(blocks.mirror.std(ddof=1)),
         offset_mean=float(volts_to_fine(blocks.offset.mean())),
@@ -108,7 +114,8 @@ def draw(stats, count, rng):
     split = stats.binary_split_mean + stats.binary_split_sigma * rng.standard_normal((count, 4))
     binary = total[:, None] * split / split.sum(axis=1, keepdims=True)
 
-    fine = stats.fine_mean * (1 + stats.fine_sigma / stats.fine_mean * rng.standard_normal((count, 6)))
+    scale = 1 + stats.fine_gain_sigma * rng.standard_normal((count, 1))
+    fine = stats.fine_mean * scale * (1 + stats.fine_sigma * rng.standard_normal((count, 6)))
     mirror = stats.mirror_mean + stats.mirror_sigma * rng.standard_normal(count)
     offset = stats.offset_mean + stats.offset_sigma * rng.standard_normal(count)
     drift = stats.drift_mean + stats.drift_sigma * rng.standard_normal(count)
@@ -224,10 +231,10 @@ def transfer(dies, trims, slot, spare_trim):
 
 
 def stage(stats, differential):
-    """Output stage's static transfer, in amperes of differential input."""
+    """Output stage's static transfer, a cubic spline through the simulated points."""
     if stats is None:
         return differential
-    return np.interp(differential, stats.stage_current, stats.stage_output)
+    return CubicSpline(stats.stage_current, stats.stage_output)(differential)
 
 
 def levels(dies, stats, trims, slot, spare_trim):

@@ -81,11 +81,13 @@ def run_pass(dies, controllers, measurement, stats=None, score=None, label="", s
     controllers.end_pass(servo)
 
 
-def force_reference_move(controllers):
-    """REF moved by one fine unit after the pass, towards a unit trim sum of 22.5."""
+def force_reference_move(controllers, before):
+    """Where the servo left REF where it was, move it by its smallest step, one quarter, towards a trim sum of 22.5."""
     trim_sum = controllers.trims[:, 1:].sum(axis=1)
-    fall = np.where(trim_sum * 2 >= 45, cal.QUARTERS, -cal.QUARTERS)
-    controllers.reference = np.clip(controllers.reference - fall, 0, cal.REF_MAX)
+    fall = np.where(trim_sum * 2 >= 45, 1, -1)
+    still = controllers.reference == before
+    controllers.reference = np.where(still, np.clip(before - fall, 0, cal.REF_MAX), controllers.reference)
+    return int(np.sum(~still))
 
 
 def schedule(dies, stats, rng, progress=None, exact=False, score_passes=True):
@@ -101,12 +103,13 @@ def schedule(dies, stats, rng, progress=None, exact=False, score_passes=True):
 
     if progress:
         progress("pass 4, every rotation state scored")
-    run_pass(dies, controllers, measurement, stats, score, "pass 4", servo=False)
-    force_reference_move(controllers)
+    before = controllers.reference.copy()
+    run_pass(dies, controllers, measurement, stats, score, "pass 4")
+    moved = force_reference_move(controllers, before)
     measurement.drift(model.PASS_DRIFT_C)
 
     if progress:
-        progress("pass 5, after a REF move of one fine unit, scored")
+        progress(f"pass 5, after a REF move, scored; the servo moved REF on {moved} dies, one quarter was forced on the rest")
     run_pass(dies, controllers, measurement, stats, score, "pass 5")
 
     # Power down and wake with REF, trims and errors kept

@@ -154,7 +154,7 @@ def synthetic_statistics():
         trim_current=trims, main_sigma=0.005, step_sigma=np.array([0.01, 0.014]) * 4 * model.FINE,
         binary_sum_mean=0.001, binary_sum_sigma=0.0025,
         binary_split_mean=model.BINARY_WEIGHTS / 15, binary_split_sigma=np.full(4, 0.001),
-        fine_mean=model.FINE * 2.0 ** np.arange(6), fine_sigma=model.FINE * 0.01 * np.sqrt(2.0 ** np.arange(6)),
+        fine_mean=model.FINE * 2.0 ** np.arange(6), fine_gain_sigma=0.01, fine_sigma=0.01 / np.sqrt(2.0 ** np.arange(6)),
         mirror_mean=16e-6 - 40 * model.FINE, mirror_sigma=0.3 * model.FINE,
         offset_mean=0.0, offset_sigma=0.2, drift_mean=0.0, drift_sigma=0.002, noise=0.05,
         stage_current=current, stage_output=1e3 * current)
