@@ -136,14 +136,15 @@ def test_garbled_or_missing_simulation_output_fails():
 
 
 def test_calibration_brings_a_drawn_die_set_within_limits():
-    print("synthetic statistics: calibration improves INL on 200 dies")
+    print("synthetic statistics with 1.2% unit sigma: calibration pulls 200 dies in")
     stats = synthetic_statistics()
+    stats.main_sigma = 0.012
     rng = np.random.default_rng(5)
     dies = model.draw(stats, 200, rng)
     raw = np.abs(model.endpoint_inl(run.raw_levels(dies, stats))).max(axis=1)
     score, _ = run.schedule(dies, stats, rng)
     assert len(score.states) == 48
-    assert np.median(score.inl) < np.median(raw)
+    assert np.median(score.inl) < 0.7 * np.median(raw)
 
 
 def synthetic_statistics():
