@@ -440,7 +440,7 @@ First conversion after a wake wrong at ss
    the slots after slot 0 already matched. A faster wake of the fine DAC's
    bias would let the delay shrink.
 
-Fine DAC bias wake (open)
+Fine DAC bias wake
    The fine DAC's gate vgf carries about 14 pF (87 PMOS units of W = 2,
    L = 20 um) and is pulled to vdda in power-down. At wake its 1.5 uA feed
    slews it back over several microseconds, and then it settles with the
@@ -503,9 +503,17 @@ Fine DAC bias wake (open)
       instead made the sink 5% heavy at tt and moved every crossing by two
       codes. This is the fine DAC bias in sar_frontend now.
 
-   The start delay is still 64 clocks. vref_sar takes 3.17, 3.74 and 2.61 us
-   to stay within 2 mV in the same runs (see "SAR path still waking at the
-   first strobes"), so a 32-clock delay also needs a faster divider.
+   With attempt 3 the controller starts calibration 32 clocks after pd_a
+   falls. ``mismatch`` at tt converted its pairs within 0.044 and 0.164 f
+   (samples 1 and 2, ``mismatch.sar_error_fine``) and judged the spare swap
+   at 0.124 and 0.288 LSB, against 0.034 and 0.819 f and 0.11 to 0.28 LSB
+   with 64 clocks (commit 9d1a995 against the CI run of 1f64b7a). vref_sar
+   still takes 3.17, 3.74 and 2.61 us to come within 2 mV of its level (see
+   "SAR path still waking at the first strobes"), but cal is reset to
+   vref_sar before every bit and compared with it one clock later, so what
+   a bit sees is vref_sar's movement over that clock. With the divider's
+   time constant of about 1.4 us (143 kOhm against about 10 pF, by
+   estimate), 2 mV of error moves it about 0.14 mV a clock, 0.007 f.
 
 Measurement path
 ----------------
@@ -636,7 +644,10 @@ SAR path still waking at the first strobes (open)
    ff, and within 0.03 f from 5.4 us, because vref_sar and the fine DAC's
    bias settle in 3.2 and 4.0 us. With the fine DAC rebuilt for 0.5 f of DNL
    the wake grew longer still, and the delay went back to 64 clocks (see
-   "First conversion after a wake wrong at ss").
+   "First conversion after a wake wrong at ss"). With the fine DAC bias of
+   attempt 3 (see "Fine DAC bias wake") the delay is 32 clocks again and
+   ``mismatch`` at tt converts its pairs within 0.164 f, but the cal level
+   at the first strobes has not been measured again at the three corners.
 
 Fine DAC dumping current into vref_sar between conversions
    The controller held sar_rst high with fine code 0 whenever no bit ran, so
@@ -1055,6 +1066,81 @@ run, so ``mismatch.sar_error_fine`` takes one pair where the record of
 58c15d8 took the worst of six. It stays between 0.07 and 0.93 f at tt and
 0.06 and 0.66 f at ss (limit 2 f), and ``mismatch.swap_lsb`` between 0.11
 and 0.28 LSB (limit 1 LSB).
+
+Calibration model
+-----------------
+
+The model (``model/``) reads like the calibration itself. ``model/blocks.py``
+simulates the blocks at the bench's corner through the sign-off header and
+netlist: 192 separate unit cells (twelve extracted unit arrays) at trims 0 to
+3, sixteen ``binary_array`` and eight ``sar_frontend`` copies on one bias,
+eight comparators balanced at the corner and 10 C above with the input noise
+of one, and the output stage swept over the whole differential current.
+``model/dies.py`` draws 1000 dies from the means and sigmas of those copies
+and converts their cells with the fine DAC's own weights, the comparator's
+offset and its drift. ``model/run.py`` calibrates the dies from reset for
+three passes with the controller's arithmetic (``model/calibration.py``, in
+quarter fine units as the RTL keeps it), then scores every rotation state of
+pass 4, of pass 5 after a REF move, and of pass 6, the first after a wake
+with REF kept and 10 C of drift. The temperature walks 1 C between passes.
+
+Fine DAC bits drawn apart
+   The first cut gave every bit of the fine DAC its own sigma from the eight
+   copies, about 1% of each bit, which put about 0.3 f of DNL at its carries
+   and made calibration look worse than none. Most of that spread is common
+   to a copy's bits, because the copy's diode sets its scale (0.90% sigma,
+   ``model`` at tt, sample 1); about that scale the bits vary by 0.17 to
+   1.4% of their own size. The model now draws the scale and the bits apart.
+
+Block sweeps that converge only with gmin stepping
+   One deck with the units, binary and front-end copies took 300 s, because
+   each of its seven DC points fell back to dynamic gmin stepping. A plain
+   operating point of the bias alone, of one ``binary_array`` and of one
+   ``sar_frontend`` each needs it too. A 1 TOhm shunt on every node
+   (``rshunt``, under a picoampere at these voltages) lets the bias and the
+   units converge in 21 iterations, but not the other two. The units now
+   have a deck of their own. The reference mirror and bias come first in
+   both decks, so both draw the same bias (vbn, vbnc and vbt equal to seven
+   digits). A DC sweep of the comparators through their latch took 0.75 s a
+   point, so each preamplifier is balanced by five secant steps of operating
+   points instead. The output stage needs gmin stepping at every point as
+   well, so it is swept in 33 points and read through a cubic spline.
+
+A REF move of a whole fine unit
+   Forcing REF down one fine unit, the servo's largest step, before pass 5
+   put the worst die at 0.55 LSB (tt, sample 1). Units re-trimmed early in
+   the pass already follow the new REF and the rest do not, which bows the
+   transfer by up to k(15 - k)/15 fine units with k units done, 3.75 f at
+   mid-pass. The model now lets the servo move REF and forces its smallest
+   step, a quarter, only on the dies where it moved nothing (it moved REF on
+   77 of the 1000 dies at ss, sample 1). A move of a whole fine unit happens
+   only when the trim sum is 30 or more (or 15 or less), after a large drift.
+
+Worst die against the row (open)
+   With the circuits of commit c144ea4 (the binary array before attempt 4 and
+   the fine DAC bias before attempt 3), the worst of 1000 dies
+   read 0.492 and 0.521 LSB at tt (samples 1 and 2), 0.497 LSB at ss
+   (sample 1) and 0.472 and 0.467 LSB at ff, against the 0.5 of
+   ``model_inl`` (``model`` bench runs of the model at commits 075d95b and
+   80def36). The breakdown puts most of the worst die's error under SAR
+   quantisation against an exact SAR. Reading that die shows why: a unit's
+   trim changes from pass to pass, because the residue restarts at slot 0
+   and each pass re-decides with the codes it sees, so a scored state mixes
+   units re-trimmed in this pass with units from the last, each chain within
+   about 2 f of its own target, and the spare's stand-in adds up to 2 f. The
+   exact SAR picks other trims, so the split between residue bound and SAR
+   quantisation compares two chains. Holding a unit's trim unless its error
+   leaves a wider band would stop that limit cycle; it is not tried yet, and
+   the row stands in ``signoff/pending``.
+
+Model against transistors
+   ``agree`` first swept the analog macro's codes and elements with DC
+   sweeps, but every point fell back to gmin stepping (47 points in 12
+   minutes). It now holds each of the 256 codes and then each element alone
+   for 200 ns in one transient, the cell controls coming from a d_source
+   through bridges with 1 ns edges, and reads the output 5 ns before each
+   change. An element's current is half the output change from no element
+   to that element alone.
 
 Simulation time
 ---------------

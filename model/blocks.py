@@ -18,9 +18,8 @@ FINE_BITS = 6
 OUTPUT_DROP = 0.13
 
 # Offset search of the comparator, volts
-SECANT_START = 1e-3
-SECANT_STEPS = 5
-BALANCE_TOLERANCE = 1e-3
+OFFSET_BRACKET = 32e-3
+BISECTION_STEPS = 12
 DRIFT_STEP_C = 10.0
 
 # Differential current into the output stage, amperes; every DC point of the
@@ -130,7 +129,7 @@ def elements_deck():
 
 
 def comparator_deck(temperature):
-    """Comparator copies, each driven to its balance by secant steps, then the input noise of one."""
+    """Comparator copies, each driven to its balance, then the input noise of one."""
     lines = ["lamcaldac model: comparator offset and noise", *header_lines(),
              "vdda vdda 0 {vdd}", *reference_source(), "vcm cm 0 {vdd/2}"]
     for copy in range(COMPARATOR_COPIES):
@@ -138,25 +137,32 @@ def comparator_deck(temperature):
         lines.append(f"xcomp{copy} in{copy} cm 0 cmp{copy} pd_a vbn vbnc vdda 0 comparator")
         lines.append(f"ccmp{copy} cmp{copy} 0 5f")
 
-    # A DC sweep through the latch converges slowly, so balance each preamplifier by
-    # secant steps; set variables carry the numbers from one op plot to the next
+    # A DC sweep through the latch converges slowly, so each preamplifier is
+    # balanced by bisection on operating points, then read between the last
+    # bracket's ends; set variables carry the numbers from one op plot to the next
     control = [".control", "set noaskquit"]
     for label, temp in (("cold", temperature), ("warm", temperature + DRIFT_STEP_C)):
         control.append(f"option temp = {temp}")
-        control += [f"alter vd{copy} dc = 0" for copy in range(COMPARATOR_COPIES)]
-        control.append("op")
-        for copy in range(COMPARATOR_COPIES):
-            control += [f"let tmp = v(xcomp{copy}.d2) - v(xcomp{copy}.d1)", f"set y0_{copy} = \"$&tmp\"",
-                        f"set x0_{copy} = 0", f"set x1_{copy} = {SECANT_START}"]
-        for step in range(SECANT_STEPS):
-            control += [f"alter vd{copy} dc = $x1_{copy}" for copy in range(COMPARATOR_COPIES)]
+        for end, value in (("lo", -OFFSET_BRACKET), ("hi", OFFSET_BRACKET)):
+            control += [f"alter vd{copy} dc = {value}" for copy in range(COMPARATOR_COPIES)]
             control.append("op")
             for copy in range(COMPARATOR_COPIES):
-                control += [f"let y1 = v(xcomp{copy}.d2) - v(xcomp{copy}.d1)",
-                            f"let tmp = ($x1_{copy}) - y1 * (($x1_{copy}) - ($x0_{copy})) / (y1 - ($y0_{copy}) + 1e-15)",
-                            f"set x0_{copy} = $x1_{copy}", f"set y0_{copy} = \"$&y1\"", f"set x1_{copy} = \"$&tmp\""]
+                control += [f"let tmp = v(xcomp{copy}.d2) - v(xcomp{copy}.d1)", f"set y{end}_{copy} = \"$&tmp\"",
+                            f"set {end}_{copy} = {value}"]
+        for step in range(BISECTION_STEPS):
+            for copy in range(COMPARATOR_COPIES):
+                control += [f"let tmp = (($lo_{copy}) + ($hi_{copy})) / 2", f"set x_{copy} = \"$&tmp\"",
+                            f"alter vd{copy} dc = $x_{copy}"]
+            control.append("op")
+            for copy in range(COMPARATOR_COPIES):
+                control += [f"let y = v(xcomp{copy}.d2) - v(xcomp{copy}.d1)",
+                            "if y > 0",
+                            f"set hi_{copy} = $x_{copy}", f"set yhi_{copy} = \"$&y\"",
+                            "else",
+                            f"set lo_{copy} = $x_{copy}", f"set ylo_{copy} = \"$&y\"",
+                            "end"]
         for copy in range(COMPARATOR_COPIES):
-            control.append(f"echo \"@{label} {copy} $x1_{copy} $y0_{copy}\"")
+            control.append(f"echo \"@{label} {copy} $lo_{copy} $hi_{copy} $ylo_{copy} $yhi_{copy}\"")
     control += [f"option temp = {temperature}",
                 *(f"alter vd{copy} dc = 0" for copy in range(COMPARATOR_COPIES)),
                 "noise v(xcomp0.d2, xcomp0.d1) vd0 dec 20 1k 1g",
@@ -244,13 +250,14 @@ def simulate(folder, temperature, progress=print, runner=run_deck):
 
     progress("block simulations: comparator offset at two temperatures and input noise")
     text = runner(folder, "comparator", comparator_deck(temperature))
-    cold = parse_tagged(text, "cold", (COMPARATOR_COPIES, 2), per_line=2)
-    warm = parse_tagged(text, "warm", (COMPARATOR_COPIES, 2), per_line=2)
-    for name, found in (("corner", cold), ("warm", warm)):
-        if np.any(np.abs(found[:, 1]) > BALANCE_TOLERANCE):
-            raise SimulationError(f"comparator preamplifier not balanced at the {name} temperature: {found[:, 1]}")
-    offset = cold[:, 0]
-    drift = (warm[:, 0] - cold[:, 0]) / DRIFT_STEP_C
+    offsets = []
+    for label in ("cold", "warm"):
+        low, high, below, above = parse_tagged(text, label, (COMPARATOR_COPIES, 4), per_line=4).T
+        if np.any(below >= 0) or np.any(above <= 0):
+            raise SimulationError(f"comparator offset outside +-{OFFSET_BRACKET * 1e3:g} mV at the {label} temperature")
+        offsets.append(low - below * (high - low) / (above - below))
+    offset = offsets[0]
+    drift = (offsets[1] - offsets[0]) / DRIFT_STEP_C
     noise = parse_tagged(text, "noise", (1,))[0]
 
     progress("block simulations: output stage over the full swing")
