@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lamcaldac_ctrl.sv
 COSIM := build/cosim/lamcaldac_cosim.vvp
 
-.PHONY: all build netlists cosim stimuli sim seeds signoff test pytest logic clean
+.PHONY: all build netlists cosim stimuli sim seeds signoff test pytest logic clean datasheet
 
 # Build everything, then run the whole macro at the typical corner
 all: build
@@ -106,6 +106,18 @@ test: build pytest logic
 	signoff run signoff/unit_array.toml
 	signoff run $(CONFIG)
 	@echo "pending items:"; cat signoff/pending
+
+# Datasheet table and plots from a finished run, with no simulation
+RUN ?= build/signoff
+RUN_NAME ?= $(error give RUN_NAME, for example RUN_NAME="CI run of commit abc1234")
+MODEL_RUN ?= $(RUN)
+MODEL_NAME ?= $(RUN_NAME)
+
+datasheet:
+	@mkdir -p build/datasheet
+	$(PYTHON) doc/datasheet_table.py "$(RUN_NAME)" $(RUN) $(if $(filter-out $(RUN),$(MODEL_RUN)),--also $(MODEL_RUN) "$(MODEL_NAME)") > build/datasheet/results.md
+	@echo "wrote build/datasheet/results.md, to be pasted into doc/datasheet.md"
+	$(PYTHON) doc/plots.py --run $(RUN) --name "$(RUN_NAME)" $(if $(MODEL_RUN),--model-run $(MODEL_RUN) --model-name "$(MODEL_NAME)")
 
 clean:
 	rm -rf build
