@@ -11,7 +11,7 @@ from model import calibration as cal  # noqa: E402
 from model import dies as model  # noqa: E402
 
 ELEMENTS = 20
-HOLD = 200e-9
+HOLD = 100e-9
 SAMPLE_BEFORE_END = 5e-9
 
 
@@ -39,7 +39,7 @@ def model_levels(elements):
 
 def main(folder):
     levels = settled_levels(os.path.join(folder, "agree_output.txt"))
-    transistors, swept = levels[:model.CODES], levels[model.CODES:]
+    swept, transistors = levels[:ELEMENTS], levels[ELEMENTS:]
 
     # One element on against none: twice its current through the feedback resistor
     elements = (swept - swept[0]) / 2

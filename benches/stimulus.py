@@ -106,19 +106,20 @@ def startup():
     return stimulus
 
 
-# The agree bench holds each state for two clocks' time: every code, then no
-# element, then each of units 1 to 15 and binary cells 1, 2, 4 and 8 alone
-AGREE_HOLD = 200e-9
+# The agree bench holds each state for one clock's time: no element, then each
+# of units 1 to 15 and binary cells 1, 2, 4 and 8 alone, then the codes in
+# order, so that no step is larger than two cells
+AGREE_HOLD = 100e-9
 AGREE_ELEMENTS = 20
 
 
 def agree_states():
     states = []
+    for element in range(AGREE_ELEMENTS):
+        states.append([int(element == index + 1) for index in range(19)])
     for code in range(256):
         units = [int(code >> 4 >= unit) for unit in range(1, 16)]
         states.append(units + [(code >> bit) & 1 for bit in range(4)])
-    for element in range(AGREE_ELEMENTS):
-        states.append([int(element == index + 1) for index in range(19)])
     return states
 
 
