@@ -1073,7 +1073,7 @@ Calibration model
 The model (``model/``) reads like the calibration itself. ``model/blocks.py``
 simulates the blocks at the bench's corner through the sign-off header and
 netlist: 192 separate unit cells (twelve extracted unit arrays) at trims 0 to
-3, sixteen ``binary_array`` and eight ``sar_frontend`` copies on one bias,
+3, sixteen ``binary_array`` and eight ``sar_frontend`` copies on the same bias,
 eight comparators balanced at the corner and 10 C above with the input noise
 of one, and the output stage swept over the whole differential current.
 ``model/dies.py`` draws 1000 dies from the means and sigmas of those copies
@@ -1098,10 +1098,11 @@ Block sweeps that converge only with gmin stepping
    operating point of the bias alone, of one ``binary_array`` and of one
    ``sar_frontend`` each needs it too. A 1 TOhm shunt on every node
    (``rshunt``, under a picoampere at these voltages) lets the bias and the
-   units converge in 21 iterations, but not the other two. The units now
-   have a deck of their own. The reference mirror and bias come first in
-   both decks, so both draw the same bias (vbn, vbnc and vbt equal to seven
-   digits). A DC sweep of the comparators through their latch took 0.75 s a
+   units converge in 21 iterations, but not the other two. The units, the
+   binary copies (one operating point) and the fine DAC copies (seven DC
+   points) now have a deck each. The reference mirror and bias come first
+   in every deck, so all draw the same bias (vbn, vbnc and vbt equal to
+   seven digits in two of them). A DC sweep of the comparators through their latch took 0.75 s a
    point, so each preamplifier is balanced by five secant steps of operating
    points instead. The output stage needs gmin stepping at every point as
    well, so it is swept in 33 points and read through a cubic spline.

@@ -130,10 +130,12 @@ not built yet names that part, which stands in ``signoff/pending``.
    * - 15
      - minor
      - After reset the first SAR bit falls before the bias has woken.
-     - Calibration starts 64 clocks after pd_a falls, after reset or wake (32
-       left the first conversion 12.8 f off at ss, because the fine DAC's
-       bias wakes slowly).
-     - The controller testbench's start-delay count.
+     - Calibration starts 32 clocks after pd_a falls, after reset or wake,
+       with the fine DAC's bias regulated so that it settles within 1.3 us
+       (an earlier 32-clock delay left the first conversion 12.8 f off at ss,
+       with the passive bias).
+     - The controller testbench's start-delay count, ``sar_dev``'s wake
+       figures and ``mismatch.sar_error_fine``.
    * - 16
      - minor
      - A low-crossing driver leaves both output switches off during an edge, so
@@ -217,8 +219,8 @@ not built yet names that part, which stands in ``signoff/pending``.
        in CI's time.
      - Leaner steer cells (binary cells of their own, units without trim
        latches), a SAR bit in two clocks, parallel devices as one instance
-       with mult, two conversions in mismatch; the start delay stays at 64
-       clocks.
+       with mult, two conversions in mismatch, and a 32-clock start delay
+       once the fine DAC's bias woke within 1.3 us.
      - The CPU times and the list of attempts in the design notes: 207.7
        CPU-minutes and 39.7 minutes in the CI run of commit 1f3b92d. The
        100 CPU-minute budget is not met and stands in signoff/pending.
@@ -394,6 +396,51 @@ not built yet names that part, which stands in ``signoff/pending``.
      - Row ``binary_match`` (sigma of ``tracking.binary_error_pct`` over 30
        samples at tt, -40 C): 0.232% against 0.25 (commit e41a3df), with the
        four attempts in the design notes.
+   * - 51
+     - major
+     - ``sar_match`` converts two cells at trim 2 whose currents differ by
+       mismatch alone, so a fine DAC of twice or half its weight passes it.
+     - Convert a pair about 8 f apart, with a trim written through the
+       register port while calibration is held.
+     - Not fixed yet: needs the register port in the whole-macro benches.
+   * - 52
+     - major
+     - Periodic cal_en aborts completed no pass, and the controller parts of
+       findings 27, 29, 31, 32 and 45 were still missing.
+     - As in those findings.
+     - Not fixed yet: comes with the rest of the logic and its bench.
+   * - 53
+     - major
+     - ``signoff/pending`` was wrong both ways.
+     - Each row says exactly what is missing, and every unbuilt part has one.
+     - The pending list, read at each change.
+   * - 54
+     - major
+     - Seven one-line slips of ``benches/measure.py`` pass its tests.
+     - Tests that run ``main`` on synthetic records and fail on each slip.
+     - Not fixed yet.
+   * - 55
+     - major
+     - ``convert`` sees a withdrawn unit's own boundary in slot 1 only, so a
+       controller that gives the spare unit 1's bit in every slot passes.
+     - Boundary 16k inside slot k for the units of the pass.
+     - Not fixed yet.
+   * - 56
+     - minor
+     - Sixteen 0 V monitors stand in ``dac_core`` between the unit array and
+       the steer cells.
+     - Currents read from device currents in the benches.
+     - Not fixed yet.
+   * - 57
+     - major
+     - With the steer outputs' 2 ns minimum as an output delay of -2.0 ns,
+       all 68 steer outputs missed hold by up to 1.36 ns at the fast corner
+       before repair, and a 0.1 ns margin left +0.07 ns routed.
+     - ``set_output_delay -min -2.0`` on the steer outputs and a hold margin
+       of 0.3 ns in the flow's repair.
+     - ``flow.hold_slack_ns``, the routed design's worst at slow and fast
+       read per corner: +0.30 ns at fast (+0.46 ns at the steer outputs),
+       with 160 hold buffers (flow bench, commit 4c04f12).
    * - 58
      - minor
      - No crossing at ss with 1.62 V and 85 C, where ``tran`` settles the
@@ -410,8 +457,9 @@ not built yet names that part, which stands in ``signoff/pending``.
      - A clean-clone CI pinned to 2 cores took 104.6 minutes and 204.7
        CPU-minutes, and the model, agree and flow will add about 50.
      - One clock a boundary code in ``calibrate``'s readouts, a shorter
-       ``startup`` record. The 32-clock start delay waits for a fine DAC bias
-       that wakes faster, which two attempts have not reached.
+       ``startup`` record, and a 32-clock start delay with a fine DAC bias
+       that settles within 1.3 us (third attempt), which shortens
+       ``calibrate`` and ``mismatch``.
      - The CPU times and the 2-core estimate in the design notes. The
        estimate is over the 75 minutes aimed at, and the CI budget stands in
        signoff/pending.

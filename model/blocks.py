@@ -99,15 +99,28 @@ def units_deck():
     return "\n".join(lines + control) + "\n"
 
 
-def elements_deck():
-    """Binary copies and fine DAC copies on the same bias, DC; step k + 1 turns fine bit k on alone."""
-    lines = ["lamcaldac model: binary and fine DAC currents", *header_lines(), "vdda vdda 0 {vdd}", *reference_source(),
-             *sweep_sources()]
+def binary_deck():
+    """Binary copies on the same bias, one operating point."""
+    lines = ["lamcaldac model: binary currents", *header_lines(), "vdda vdda 0 {vdd}", *reference_source()]
     for copy in range(BINARY_COPIES):
         outputs = " ".join(f"b{copy}_{bit}" for bit in reversed(range(4)))
         lines.append(f"xbinary{copy} vbn vbnc vbt {outputs} vdda 0 binary_array")
         for bit in range(4):
             lines.append(f"vb{copy}_{bit} b{copy}_{bit} 0 {{vdd/2 - {OUTPUT_DROP}}}")
+    lines.append(".option rshunt=1e12")
+    control = [".control", "set noaskquit", "op"]
+    for copy in range(BINARY_COPIES):
+        for bit in range(4):
+            control.append(f"let x = -vb{copy}_{bit}#branch")
+            control.append(f"echo \"@binary {copy} {bit} $&x\"")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def frontends_deck():
+    """Fine DAC copies on the same bias, DC; step k + 1 turns fine bit k on alone."""
+    lines = ["lamcaldac model: fine DAC currents", *header_lines(), "vdda vdda 0 {vdd}", *reference_source(),
+             *sweep_sources()]
 
     # Hold cal at the vref_sar level
     fine = " ".join(f"f{bit}" for bit in reversed(range(FINE_BITS)))
@@ -116,10 +129,6 @@ def elements_deck():
         lines.append(f"vcal{copy} cal{copy} 0 {{vdd/2}}")
     lines.append(".option rshunt=1e12")
     control = [".control", "set noaskquit", f"dc vstep 0 {FINE_BITS} 1"]
-    for copy in range(BINARY_COPIES):
-        for bit in range(4):
-            control.append(f"let x = -vb{copy}_{bit}#branch[0]")
-            control.append(f"echo \"@binary {copy} {bit} $&x\"")
     for step in range(FINE_BITS + 1):
         for copy in range(FRONTEND_COPIES):
             control.append(f"let x = vcal{copy}#branch[{step}]")
@@ -237,13 +246,15 @@ def read_log(folder, name, text):
 
 
 def simulate(folder, temperature, progress=print, runner=run_deck):
-    # The bias is the first instance of each deck, so both decks draw the same bias
+    # The reference mirror and bias come first in every deck, so all draw the same bias
     progress("block simulations: 192 units at four trims")
     text = runner(folder, "units", units_deck())
     units = parse_tagged(text, "unit", (ARRAYS * CELLS, 4))
-    progress("block simulations: binary and fine DAC copies")
-    text = runner(folder, "elements", elements_deck())
+    progress("block simulations: binary copies")
+    text = runner(folder, "binary", binary_deck())
     binary = parse_tagged(text, "binary", (BINARY_COPIES, 4))
+    progress("block simulations: fine DAC copies")
+    text = runner(folder, "frontends", frontends_deck())
     cal = parse_tagged(text, "cal", (FRONTEND_COPIES, FINE_BITS + 1))
     mirror = cal[:, 0]
     fine = cal[:, 1:] - mirror[:, None]
