@@ -65,25 +65,20 @@ build/layout/unit_array.gds: layout/unit_array.tcl
 
 # Run the controller bench and fail on its watchdog, an error from vvp, a
 # missing summary or a failing case that is not a listed miss
-logic: build/tb/ctrl_tb.vvp
-	@echo "running the controller bench"
-	@set -o pipefail; vvp -n build/tb/ctrl_tb.vvp | tee build/tb/ctrl_tb.log; echo $$? > build/tb/ctrl_tb.status
-	@! grep -q 'stopped by its watchdog' build/tb/ctrl_tb.log || { echo "error: the controller bench was stopped by its watchdog"; exit 1; }
-	@status=$$(cat build/tb/ctrl_tb.status); test "$$status" = 0 || { echo "error: vvp exited with status $$status"; exit 1; }
-	@grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' build/tb/ctrl_tb.log || { echo "error: the controller bench printed no summary line"; exit 1; }
-	@failed=$$(sed -nE 's/^[0-9]+ passed, ([0-9]+) failed$$/\1/p' build/tb/ctrl_tb.log | tail -n 1); \
-	  described=$$(grep -cE '^ *FAIL at ' build/tb/ctrl_tb.log); \
-	  test "$$failed" = "$$described" || { echo "error: the controller bench counted $$failed failures and described $$described"; exit 1; }
-	@sed -nE 's/^ *FAIL at [^:]*: //p' build/tb/ctrl_tb.log | LC_ALL=C sort -u > build/tb/ctrl_misses.txt
-	@grep -Ev '^(#|$$)' tests/cases/ctrl_known_misses.txt | LC_ALL=C sort -u > build/tb/ctrl_listed.txt
-	@if LC_ALL=C comm -23 build/tb/ctrl_misses.txt build/tb/ctrl_listed.txt | grep .; then \
-	  echo "error: the controller bench failed the cases above, which are not listed misses"; exit 1; fi
-	@echo "controller bench finished with $$(wc -l < build/tb/ctrl_misses.txt) listed misses"
+LOGIC_DIR ?= build/tb
 
-# Compile the controller's self-checking bench
-build/tb/ctrl_tb.vvp: tb/ctrl_tb.sv $(RTL)
-	@mkdir -p build/tb
-	iverilog -g2012 -o $@ tb/ctrl_tb.sv $(RTL)
+logic:
+	@PYTHON=$(PYTHON) bash tb/run_logic.sh $(LOGIC_DIR)
+	@! grep -q 'stopped by its watchdog' $(LOGIC_DIR)/ctrl_tb.log || { echo "error: the controller bench was stopped by its watchdog"; exit 1; }
+	@status=$$(cat $(LOGIC_DIR)/ctrl_tb.status); test "$$status" = 0 || { echo "error: vvp exited with status $$status"; exit 1; }
+	@failed=$$(sed -nE 's/^[0-9]+ passed, ([0-9]+) failed$$/\1/p' $(LOGIC_DIR)/ctrl_tb.log | tail -n 1); \
+	  described=$$(grep -cE '^ *FAIL at ' $(LOGIC_DIR)/ctrl_tb.log); \
+	  test "$$failed" = "$$described" || { echo "error: the controller bench counted $$failed failures and described $$described"; exit 1; }
+	@sed -nE 's/^ *FAIL at [^:]*: //p' $(LOGIC_DIR)/ctrl_tb.log | LC_ALL=C sort -u > $(LOGIC_DIR)/ctrl_misses.txt
+	@grep -Ev '^(#|$$)' tests/cases/ctrl_known_misses.txt | LC_ALL=C sort -u > $(LOGIC_DIR)/ctrl_listed.txt
+	@if LC_ALL=C comm -23 $(LOGIC_DIR)/ctrl_misses.txt $(LOGIC_DIR)/ctrl_listed.txt | grep .; then \
+	  echo "error: the controller bench failed the cases above, which are not listed misses"; exit 1; fi
+	@echo "controller bench finished with $$(wc -l < $(LOGIC_DIR)/ctrl_misses.txt) listed misses"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

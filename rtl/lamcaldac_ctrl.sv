@@ -7,6 +7,10 @@ module lamcaldac_ctrl (
     input  logic        pd,
     input  logic        cal_en,
     input  logic        cmp,
+    input  logic [4:0]  addr,
+    input  logic [7:0]  wdata,
+    input  logic        we,
+    output logic [7:0]  rdata,
     output logic [15:0] d,
     output logic [15:0] w,
     output logic [15:0] t1,
@@ -22,6 +26,7 @@ module lamcaldac_ctrl (
     // Errors, residue and REF are held in quarter fine units
     localparam int BALANCE      = 40;
     localparam int REF_RESET    = 4 * BALANCE;
+    localparam int ERROR_RESET  = 4 * BALANCE;
     localparam int SPARE_OFFSET = 4 * 2;
     localparam int TRIM_STEP    = 16;
     localparam int RESIDUE_MAX  = 64;
@@ -35,6 +40,11 @@ module lamcaldac_ctrl (
     // The fine DAC's bias gate needs about 6 us to settle after a wake at ss,
     // -40 C, so calibration waits 64 clocks after pd_a falls
     localparam logic [5:0] START_COUNT = 6'd63;
+
+    // Register map
+    localparam logic [4:0] ADDR_REF     = 5'd16;
+    localparam logic [4:0] ADDR_CONTROL = 5'd17;
+    localparam logic [4:0] ADDR_STATUS  = 5'd18;
 
     typedef logic signed [11:0] value_t;
 
@@ -55,17 +65,46 @@ module lamcaldac_ctrl (
         if (!rst_sync) {pd_a, pd_aborted, pd_sync, pd_meta} <= 4'b1111;
         else           {pd_a, pd_aborted, pd_sync, pd_meta} <= {pd_aborted, pd_sync, pd_meta, pd};
 
+    // Calibration enable synchroniser
+    logic cal_meta, cal_sync;
+
+    always_ff @(posedge clk or negedge rst_sync)
+        if (!rst_sync) {cal_sync, cal_meta} <= 2'b00;
+        else           {cal_sync, cal_meta} <= {cal_meta, cal_en};
+
+    // Clock gates
+    // The engine and the code path stop while pd_a is high. The stored trims,
+    // errors and REF also run while a port write is presented, so the host
+    // can restore them in power-down. Each enable is latched while clk is
+    // low, so a gated clock never glitches.
+    logic engine_enable, store_enable;
+    logic engine_clk, store_clk;
+
+    always_latch
+        if (!clk) begin
+            engine_enable <= !pd_a;
+            store_enable  <= !pd_a || we;
+        end
+
+    assign engine_clk = clk & engine_enable;
+    assign store_clk  = clk & store_enable;
+
+    // Control register
+    logic servo_hold, cal_hold;
+
     // Calibration state
     logic             running;
     logic [3:0]       slot;
     logic [4:0]       phase;
     logic [5:0]       delay;
     logic [5:0]       sar_code;
+    logic [7:0]       residue;
+
+    // Stored state, writable from the port
     logic [15:1][1:0] trim;
     logic [15:1][9:0] unit_error;
     logic [9:0]       spare_error;
     logic [1:0]       spare_trim;
-    logic [7:0]       residue;
     logic [7:0]       reference;
     logic             ref_pending;
 
@@ -80,6 +119,7 @@ module lamcaldac_ctrl (
     logic [7:0]       residue_next;
     logic [7:0]       reference_next;
     logic             ref_pending_next;
+    logic             slot_written;
     logic             done_next;
 
     // Round x / 16 to the nearest step, halves towards zero
@@ -116,7 +156,23 @@ module lamcaldac_ctrl (
         else                return -4;
     endfunction
 
+    // Port writes
+    // Trims and REF take a write only while calibration is stopped, which is
+    // also when the engine writes nothing, so the two never meet.
+    logic       port_write, cal_stopped, write_taken, write_refused;
+    logic [3:0] selected_cell;
+    logic [1:0] new_trim;
+    value_t     moved_error;
+
+    assign port_write    = we && rst_sync;
+    assign cal_stopped   = cal_hold || !cal_sync;
+    assign write_taken   = port_write && addr <= ADDR_REF && cal_stopped;
+    assign write_refused = port_write && addr <= ADDR_REF && !cal_stopped;
+    assign selected_cell          = addr[3:0];
+    assign new_trim      = wdata[1:0];
+
     // Slot decision
+    logic       abort;
     value_t     measured, error, total, steps, carried, new_reference;
     logic [1:0] present_trim, chosen_trim;
     logic [5:0] trim_sum;
@@ -133,8 +189,10 @@ module lamcaldac_ctrl (
         residue_next     = residue;
         reference_next   = reference;
         ref_pending_next = ref_pending;
+        slot_written     = 1'b0;
         done_next        = 1'b0;
 
+        abort         = pd_sync || cal_hold || !cal_sync;
         measured      = value_t'({sar_code, 2'b00});
         present_trim  = (slot == 0) ? 2'd2 : trim[slot];
         error         = measured - value_t'(reference);
@@ -144,6 +202,7 @@ module lamcaldac_ctrl (
         carried       = clamp(total + TRIM_STEP * steps, -RESIDUE_MAX, RESIDUE_MAX);
         new_reference = 0;
         trim_sum      = 0;
+        moved_error   = 0;
 
         // Start delay after reset or wake
         if (pd_sync || pd_a)
@@ -151,47 +210,68 @@ module lamcaldac_ctrl (
         else if (delay != START_COUNT)
             delay_next = delay + 1;
 
-        if (pd_sync || !cal_en) begin
-            // Abort: the withdrawn unit returns and nothing is written
+        if (abort) begin
+            // The withdrawn unit returns, nothing is written, and the slot
+            // runs again from its start when calibration resumes
             running_next = 1'b0;
-            slot_next    = 0;
             phase_next   = 0;
         end else if (!running) begin
             if (delay == START_COUNT && !pd_a) begin
-                running_next = 1'b1;
-                slot_next    = 0;
-                phase_next   = 0;
+                running_next    = 1'b1;
+                phase_next      = 0;
+                spare_trim_next = (slot == 0) ? 2'd2 : stand_in(unit_error[slot], spare_error);
             end
         end else begin
             phase_next = phase + 1;
 
             // Write the slot two clocks after its last strobe, then swap
             if (phase == LAST_PHASE) begin
+                slot_written = 1'b1;
                 if (slot == 0) begin
-                    // Only the first spare measurement after reset sets REF
+                    // The first spare measurement after reset sets REF, and
+                    // units not yet measured are taken to sit at it
                     if (ref_pending) begin
                         new_reference    = clamp(measured - SPARE_OFFSET, 0, REF_MAX);
                         reference_next   = 8'(new_reference);
                         ref_pending_next = 1'b0;
+                        for (int k = 1; k <= 15; k++)
+                            unit_error_next[k] = 10'(new_reference);
                     end
-                    spare_error_next = 10'(measured - value_t'(reference_next));
+                    spare_error_next = 10'(measured);
                     residue_next     = 0;
                 end else begin
                     trim_next[slot]       = chosen_trim;
-                    unit_error_next[slot] = 10'(error + TRIM_STEP * steps);
+                    unit_error_next[slot] = 10'(measured + TRIM_STEP * steps);
                     residue_next          = 8'(carried);
                     if (slot == 15) begin
                         for (int k = 1; k <= 15; k++)
                             trim_sum = trim_sum + 6'(trim_next[k]);
-                        new_reference  = clamp(value_t'(reference) - servo_step(trim_sum), 0, REF_MAX);
-                        reference_next = 8'(new_reference);
-                        done_next      = 1'b1;
+                        if (!servo_hold) begin
+                            new_reference  = clamp(value_t'(reference) - servo_step(trim_sum), 0, REF_MAX);
+                            reference_next = 8'(new_reference);
+                        end
+                        done_next = 1'b1;
                     end
                 end
 
                 phase_next = 0;
                 slot_next  = slot + 1;
                 spare_trim_next = (slot_next == 0) ? 2'd2 : stand_in(unit_error_next[slot_next], spare_error_next);
+            end
+        end
+
+        // A trim write moves the unit's stored error with it, so the error
+        // stays that of the cell at its present trim
+        if (write_taken) begin
+            if (addr == 0) begin
+                spare_trim_next = new_trim;
+            end else if (addr < ADDR_REF) begin
+                moved_error = value_t'($signed(unit_error[selected_cell])) + TRIM_STEP * (value_t'(new_trim) - value_t'(trim[selected_cell]));
+                trim_next[selected_cell]       = new_trim;
+                unit_error_next[selected_cell] = 10'(moved_error);
+            end else begin
+                reference_next   = wdata;
+                ref_pending_next = 1'b0;
             end
         end
     end
@@ -217,6 +297,24 @@ module lamcaldac_ctrl (
         strobe_next    = running_next && phase_next >= FIRST_STROBE && phase_next <= LAST_STROBE && phase_next % 2 == 0;
     end
 
+    // Stored state
+    always_ff @(posedge store_clk or negedge rst_sync)
+        if (!rst_sync) begin
+            trim        <= {15{2'd2}};
+            unit_error  <= {15{10'(ERROR_RESET)}};
+            spare_error <= 10'(ERROR_RESET);
+            spare_trim  <= 2'd2;
+            reference   <= 8'(REF_RESET);
+            ref_pending <= 1'b1;
+        end else begin
+            trim        <= trim_next;
+            unit_error  <= unit_error_next;
+            spare_error <= spare_error_next;
+            spare_trim  <= spare_trim_next;
+            reference   <= reference_next;
+            ref_pending <= ref_pending_next;
+        end
+
     // A SAR bit takes two clocks. The cal node is reset from a falling edge to
     // the next rising edge, integrates for one whole clock and is strobed at
     // the rising edge after that, and cmp is read at the next falling edge, so
@@ -228,19 +326,14 @@ module lamcaldac_ctrl (
     assign strobe  = strobe_rise & ~strobe_fall;
     assign sar_rst = sar_hold | (strobe_fall & ~sar_integrate);
 
-    always_ff @(posedge clk or negedge rst_sync)
+    // Engine and code path
+    always_ff @(posedge engine_clk or negedge rst_sync)
         if (!rst_sync) begin
-            running     <= 1'b0;
-            slot        <= 0;
-            phase       <= 0;
-            delay       <= 0;
-            trim        <= {15{2'd2}};
-            unit_error  <= 0;
-            spare_error <= 0;
-            spare_trim  <= 2'd2;
-            residue     <= 0;
-            reference   <= 8'(REF_RESET);
-            ref_pending <= 1'b1;
+            running <= 1'b0;
+            slot    <= 0;
+            phase   <= 0;
+            delay   <= 0;
+            residue <= 0;
 
             d             <= 0;
             w             <= 16'h0001;
@@ -252,17 +345,11 @@ module lamcaldac_ctrl (
             strobe_rise   <= 1'b0;
             pass_done     <= 1'b0;
         end else begin
-            running     <= running_next;
-            slot        <= slot_next;
-            phase       <= phase_next;
-            delay       <= delay_next;
-            trim        <= trim_next;
-            unit_error  <= unit_error_next;
-            spare_error <= spare_error_next;
-            spare_trim  <= spare_trim_next;
-            residue     <= residue_next;
-            reference   <= reference_next;
-            ref_pending <= ref_pending_next;
+            running <= running_next;
+            slot    <= slot_next;
+            phase   <= phase_next;
+            delay   <= delay_next;
+            residue <= residue_next;
 
             // Rotate the spare into the withdrawn unit's place
             d[15:1] <= therm[15:1];
@@ -297,7 +384,7 @@ module lamcaldac_ctrl (
     // vref_sar between conversions
     localparam logic [5:0] FINE_IDLE = 6'(BALANCE);
 
-    always_ff @(negedge clk or negedge rst_sync)
+    always_ff @(negedge engine_clk or negedge rst_sync)
         if (!rst_sync) begin
             strobe_fall <= 1'b0;
             sar_code    <= 0;
@@ -312,6 +399,54 @@ module lamcaldac_ctrl (
                 sar_code <= decided;
                 fine     <= (phase == LAST_STROBE) ? FINE_IDLE : decided | (trial >> 1);
             end
+        end
+
+    // Register port and status on the free clock
+    logic [3:0] passes;
+    logic       rail_seen, rail_last, write_ignored;
+    logic       sar_at_rail;
+    logic [7:0] status;
+
+    assign sar_at_rail = sar_code == 6'd0 || sar_code == 6'd63;
+    assign status      = {1'b0, write_ignored, rail_last, !ref_pending, passes};
+
+    always_ff @(posedge clk or negedge rst_sync)
+        if (!rst_sync) begin
+            servo_hold    <= 1'b0;
+            cal_hold      <= 1'b0;
+            passes        <= 0;
+            rail_seen     <= 1'b0;
+            rail_last     <= 1'b0;
+            write_ignored <= 1'b0;
+            rdata         <= 0;
+        end else begin
+            if (port_write && addr == ADDR_CONTROL)
+                {cal_hold, servo_hold} <= wdata[1:0];
+
+            // Passes completed and SAR range, counted at the slot writes
+            if (slot_written) begin
+                if (done_next) begin
+                    rail_last <= rail_seen || sar_at_rail;
+                    rail_seen <= 1'b0;
+                    if (passes != 4'hf) passes <= passes + 1;
+                end else begin
+                    rail_seen <= rail_seen || sar_at_rail;
+                end
+            end
+
+            // A refused write stays flagged until status is read
+            if (write_refused)
+                write_ignored <= 1'b1;
+            else if (!we && addr == ADDR_STATUS)
+                write_ignored <= 1'b0;
+
+            // rdata is registered, one clock after addr
+            case (addr)
+                ADDR_REF:     rdata <= reference;
+                ADDR_CONTROL: rdata <= {6'b0, cal_hold, servo_hold};
+                ADDR_STATUS:  rdata <= status;
+                default:      rdata <= (addr == 0) ? {6'b0, spare_trim} : (addr < ADDR_REF) ? {6'b0, trim[selected_cell]} : 8'b0;
+            endcase
         end
 
 endmodule

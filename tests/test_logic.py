@@ -14,8 +14,8 @@ WATCHDOGS = sorted(CASES.glob("logic_watchdog_*.patch"))
 
 
 def project_copy(folder):
-    for name in ("rtl", "tb", "tests/cases"):
-        shutil.copytree(ROOT / name, folder / name)
+    for name in ("rtl", "tb", "model", "tests/cases"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy2(ROOT / "Makefile", folder / "Makefile")
     return folder
 
@@ -59,3 +59,50 @@ def test_planted_copy_fails(tmp_path, patch, message):
     status, output = run_logic(folder)
     assert status != 0, output
     assert message in output
+
+
+def run_script(folder, **tools):
+    environment = dict(os.environ, **tools)
+    print(f"running tb/run_logic.sh in {folder} with {tools}")
+    result = subprocess.run(["bash", "tb/run_logic.sh", str(folder / "run")], cwd=folder, capture_output=True, text=True, env=environment)
+    output = result.stdout + result.stderr
+    print(output[-2000:])
+    return result.returncode, output
+
+
+def test_script_prints_the_figures(tmp_path):
+    status, output = run_script(project_copy(tmp_path))
+    assert status == 0, output
+    assert "\nfailures = 0\n" in output
+    assert "\nreset_unknowns = 0\n" in output
+
+
+def test_script_fails_without_iverilog(tmp_path):
+    status, output = run_script(project_copy(tmp_path), IVERILOG=str(tmp_path / "missing" / "iverilog"))
+    assert status != 0
+    assert "error: " + str(tmp_path / "missing" / "iverilog") + " not found" in output
+
+
+def test_script_fails_without_vvp(tmp_path):
+    status, output = run_script(project_copy(tmp_path), VVP=str(tmp_path / "missing" / "vvp"))
+    assert status != 0
+    assert "not found" in output
+
+
+def test_script_fails_on_a_run_without_summary(tmp_path):
+    # A vvp that runs nothing and exits cleanly
+    silent = tmp_path / "silent_vvp"
+    silent.write_text("#!/bin/sh\necho 'reading vectors'\nexit 0\n")
+    silent.chmod(0o755)
+    status, output = run_script(project_copy(tmp_path), VVP=str(silent))
+    assert status != 0
+    assert "error: the controller bench printed no summary line" in output
+
+
+def test_planted_fault_reaches_the_figures(tmp_path):
+    folder = project_copy(tmp_path)
+    apply_patch(folder, CASES / "fault_logic_residue_sign.patch")
+    status, output = run_script(folder)
+    assert status == 0, output
+    failures = [int(line.split("=")[1]) for line in output.splitlines() if line.startswith("failures = ")]
+    assert failures and failures[-1] > 0, output
