@@ -10,7 +10,7 @@ vclk clksource 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
 rclk clksource clk 200
 
 * controls from the stimulus file
-astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0] stimulus
+astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 swe sa4 sa3 sa2 sa1 sa0 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0] stimulus
 .model stimulus d_source(input_file="$ROOT/build/stimuli/mismatch.stim")
 .tran 0.2n 11u 0 5n
 

@@ -18,7 +18,7 @@ rclk clksource clk 200
 .option rshunt=1e10
 
 * controls from the stimulus file
-astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0] stimulus
+astimulus [srst scal spd sc7 sc6 sc5 sc4 sc3 sc2 sc1 sc0 swe sa4 sa3 sa2 sa1 sa0 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0] stimulus
 .model stimulus d_source(input_file="$ROOT/build/stimuli/startup.stim")
 .tran 0.2n 13u 0 10n
 

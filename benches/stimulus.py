@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # Control stimuli for the whole-macro benches
 #
-# Writes XSPICE d_source files with the columns rst_n, cal_en, pd and code[7:0].
+# Writes XSPICE d_source files with the columns rst_n, cal_en, pd, code[7:0],
+# and the register port's we, addr[4:0] and wdata[7:0].
 # Clock rising edges fall on whole multiples of the period; every control
 # changes a quarter period before a rising edge so the controller's setup holds.
 
@@ -15,17 +16,19 @@ BOUNDARY_CODES = [16 * k for k in range(16)] + [255]
 
 class Stimulus:
     def __init__(self):
-        self.events = [(0.0, {"rst_n": 0, "cal_en": 0, "pd": 0, "code": 0})]
+        self.events = [(0.0, {"rst_n": 0, "cal_en": 0, "pd": 0, "code": 0, "we": 0, "addr": 0, "wdata": 0})]
 
     def at(self, clock, **changes):
         """Change controls just ahead of the given rising clock edge."""
         self.events.append((clock * PERIOD - LEAD, changes))
 
     def text(self):
-        state, lines = {}, ["* time rst_n cal_en pd code[7:0]"]
+        state, lines = {}, ["* time rst_n cal_en pd code[7:0] we addr[4:0] wdata[7:0]"]
         for time, changes in sorted(self.events, key=lambda event: event[0]):
             state.update(changes)
             bits = [state["rst_n"], state["cal_en"], state["pd"]] + [(state["code"] >> bit) & 1 for bit in range(7, -1, -1)]
+            bits += [state["we"]] + [(state["addr"] >> bit) & 1 for bit in range(4, -1, -1)]
+            bits += [(state["wdata"] >> bit) & 1 for bit in range(7, -1, -1)]
             lines.append(f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits))
         return "\n".join(lines) + "\n"
 

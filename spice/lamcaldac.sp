@@ -3,28 +3,38 @@
 .subckt lamcaldac
 + vdda vssa vccd vssd iref clk rst_n pd
 + cal_en code7 code6 code5 code4 code3 code2 code1
-+ code0 voutp voutn pass_done
++ code0 voutp voutn pass_done we addr4 addr3 addr2
++ addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2
++ wdata1 wdata0 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2
++ rdata1 rdata0
 
 * controller inputs, thresholds at half the supply
-actrl_in [clk rst_n pd cal_en cmp code7 code6 code5 code4 code3 code2 code1 code0]
-+ [i_clk i_rst_n i_pd i_cal_en i_cmp i_code_7 i_code_6 i_code_5 i_code_4 i_code_3 i_code_2 i_code_1 i_code_0] ctrl_in
+actrl_in [clk rst_n pd cal_en cmp code7 code6 code5 code4 code3 code2 code1 code0
++ we addr4 addr3 addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
++ [i_clk i_rst_n i_pd i_cal_en i_cmp i_code_7 i_code_6 i_code_5 i_code_4 i_code_3 i_code_2 i_code_1 i_code_0
++ i_we i_addr_4 i_addr_3 i_addr_2 i_addr_1 i_addr_0 i_wdata_7 i_wdata_6 i_wdata_5 i_wdata_4 i_wdata_3 i_wdata_2 i_wdata_1 i_wdata_0] ctrl_in
 
-* controller, compiled from rtl/ by the build
-actrl [i_clk i_rst_n i_pd i_cal_en i_cmp i_code_7 i_code_6 i_code_5 i_code_4 i_code_3 i_code_2 i_code_1 i_code_0]
+* controller, compiled from rtl/ by the build; the node order is that of
+* the vectors in rtl/lamcaldac_cosim.sv
+actrl [i_clk i_rst_n i_pd i_cal_en i_cmp i_code_7 i_code_6 i_code_5 i_code_4 i_code_3 i_code_2 i_code_1 i_code_0
++ i_we i_addr_4 i_addr_3 i_addr_2 i_addr_1 i_addr_0 i_wdata_7 i_wdata_6 i_wdata_5 i_wdata_4 i_wdata_3 i_wdata_2 i_wdata_1 i_wdata_0]
 + [o_pass_done o_pd_a o_sar_rst o_strobe o_fine_5 o_fine_4 o_fine_3 o_fine_2 o_fine_1 o_fine_0 o_b_3 o_b_2 o_b_1 o_b_0 o_t2_15 o_t2_14 o_t2_13 o_t2_12 o_t2_11 o_t2_10
 + o_t2_9 o_t2_8 o_t2_7 o_t2_6 o_t2_5 o_t2_4 o_t2_3 o_t2_2 o_t2_1 o_t2_0 o_t1_15 o_t1_14 o_t1_13 o_t1_12 o_t1_11 o_t1_10 o_t1_9 o_t1_8 o_t1_7 o_t1_6
 + o_t1_5 o_t1_4 o_t1_3 o_t1_2 o_t1_1 o_t1_0 o_w_15 o_w_14 o_w_13 o_w_12 o_w_11 o_w_10 o_w_9 o_w_8 o_w_7 o_w_6 o_w_5 o_w_4 o_w_3 o_w_2
-+ o_w_1 o_w_0 o_d_15 o_d_14 o_d_13 o_d_12 o_d_11 o_d_10 o_d_9 o_d_8 o_d_7 o_d_6 o_d_5 o_d_4 o_d_3 o_d_2 o_d_1 o_d_0] ctrl
++ o_w_1 o_w_0 o_d_15 o_d_14 o_d_13 o_d_12 o_d_11 o_d_10 o_d_9 o_d_8 o_d_7 o_d_6 o_d_5 o_d_4 o_d_3 o_d_2 o_d_1 o_d_0
++ o_rdata_7 o_rdata_6 o_rdata_5 o_rdata_4 o_rdata_3 o_rdata_2 o_rdata_1 o_rdata_0] ctrl
 
 * controller outputs, 1 ns edges
 actrl_out [o_pass_done o_pd_a o_sar_rst o_strobe o_fine_5 o_fine_4 o_fine_3 o_fine_2 o_fine_1 o_fine_0 o_b_3 o_b_2 o_b_1 o_b_0 o_t2_15 o_t2_14 o_t2_13 o_t2_12 o_t2_11 o_t2_10
 + o_t2_9 o_t2_8 o_t2_7 o_t2_6 o_t2_5 o_t2_4 o_t2_3 o_t2_2 o_t2_1 o_t2_0 o_t1_15 o_t1_14 o_t1_13 o_t1_12 o_t1_11 o_t1_10 o_t1_9 o_t1_8 o_t1_7 o_t1_6
 + o_t1_5 o_t1_4 o_t1_3 o_t1_2 o_t1_1 o_t1_0 o_w_15 o_w_14 o_w_13 o_w_12 o_w_11 o_w_10 o_w_9 o_w_8 o_w_7 o_w_6 o_w_5 o_w_4 o_w_3 o_w_2
-+ o_w_1 o_w_0 o_d_15 o_d_14 o_d_13 o_d_12 o_d_11 o_d_10 o_d_9 o_d_8 o_d_7 o_d_6 o_d_5 o_d_4 o_d_3 o_d_2 o_d_1 o_d_0]
++ o_w_1 o_w_0 o_d_15 o_d_14 o_d_13 o_d_12 o_d_11 o_d_10 o_d_9 o_d_8 o_d_7 o_d_6 o_d_5 o_d_4 o_d_3 o_d_2 o_d_1 o_d_0
++ o_rdata_7 o_rdata_6 o_rdata_5 o_rdata_4 o_rdata_3 o_rdata_2 o_rdata_1 o_rdata_0]
 + [dr_pass_done dr_pd_a dr_sar_rst dr_strobe dr_fine_5 dr_fine_4 dr_fine_3 dr_fine_2 dr_fine_1 dr_fine_0 dr_b_3 dr_b_2 dr_b_1 dr_b_0 dr_t2_15 dr_t2_14 dr_t2_13 dr_t2_12 dr_t2_11 dr_t2_10
 + dr_t2_9 dr_t2_8 dr_t2_7 dr_t2_6 dr_t2_5 dr_t2_4 dr_t2_3 dr_t2_2 dr_t2_1 dr_t2_0 dr_t1_15 dr_t1_14 dr_t1_13 dr_t1_12 dr_t1_11 dr_t1_10 dr_t1_9 dr_t1_8 dr_t1_7 dr_t1_6
 + dr_t1_5 dr_t1_4 dr_t1_3 dr_t1_2 dr_t1_1 dr_t1_0 dr_w_15 dr_w_14 dr_w_13 dr_w_12 dr_w_11 dr_w_10 dr_w_9 dr_w_8 dr_w_7 dr_w_6 dr_w_5 dr_w_4 dr_w_3 dr_w_2
-+ dr_w_1 dr_w_0 dr_d_15 dr_d_14 dr_d_13 dr_d_12 dr_d_11 dr_d_10 dr_d_9 dr_d_8 dr_d_7 dr_d_6 dr_d_5 dr_d_4 dr_d_3 dr_d_2 dr_d_1 dr_d_0] ctrl_out
++ dr_w_1 dr_w_0 dr_d_15 dr_d_14 dr_d_13 dr_d_12 dr_d_11 dr_d_10 dr_d_9 dr_d_8 dr_d_7 dr_d_6 dr_d_5 dr_d_4 dr_d_3 dr_d_2 dr_d_1 dr_d_0
++ dr_rdata7 dr_rdata6 dr_rdata5 dr_rdata4 dr_rdata3 dr_rdata2 dr_rdata1 dr_rdata0] ctrl_out
 
 * output resistance of the controller's drivers and wires
 rdrv_pass_done dr_pass_done pass_done 1k
@@ -105,6 +115,14 @@ rdrv_d_3 dr_d_3 d_3 1k
 rdrv_d_2 dr_d_2 d_2 1k
 rdrv_d_1 dr_d_1 d_1 1k
 rdrv_d_0 dr_d_0 d_0 1k
+rdrv_rdata7 dr_rdata7 rdata7 1k
+rdrv_rdata6 dr_rdata6 rdata6 1k
+rdrv_rdata5 dr_rdata5 rdata5 1k
+rdrv_rdata4 dr_rdata4 rdata4 1k
+rdrv_rdata3 dr_rdata3 rdata3 1k
+rdrv_rdata2 dr_rdata2 rdata2 1k
+rdrv_rdata1 dr_rdata1 rdata1 1k
+rdrv_rdata0 dr_rdata0 rdata0 1k
 
 * The outputs cross mid-supply exactly 2 ns after the clk pin, the least delay
 * that the flow guarantees, so a steer latch that lets a code through at the

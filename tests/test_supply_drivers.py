@@ -23,7 +23,7 @@ def reset_outputs(folder):
         fields = line.split()
         if len(fields) == 2 and fields[1] in ("0", "1", "x", "z"):
             values[fields[0]] = fields[1]
-    assert len(values) == 78, f"read {len(values)} outputs, not 78:\n{output}"
+    assert len(values) == 86, f"read {len(values)} outputs, not 86:\n{output}"
     return values
 
 

@@ -19,6 +19,9 @@ vc2 c2_src 0 {supply}
 vc1 c1_src 0 0
 vc0 c0_src 0 0
 
+* Register port idle
+vport port_src 0 0
+
 * Source impedance and estimated pin loads
 rclk clk_src clk 500
 rrst rst_src rst_n 500
@@ -33,6 +36,20 @@ rc3 c3_src code3 500
 rc2 c2_src code2 500
 rc1 c1_src code1 500
 rc0 c0_src code0 500
+rwe port_src we 500
+raddr4 port_src addr4 500
+raddr3 port_src addr3 500
+raddr2 port_src addr2 500
+raddr1 port_src addr1 500
+raddr0 port_src addr0 500
+rwdata7 port_src wdata7 500
+rwdata6 port_src wdata6 500
+rwdata5 port_src wdata5 500
+rwdata4 port_src wdata4 500
+rwdata3 port_src wdata3 500
+rwdata2 port_src wdata2 500
+rwdata1 port_src wdata1 500
+rwdata0 port_src wdata0 500
 cclk clk 0 20f
 crst rst_n 0 20f
 cpd pd 0 20f
@@ -46,27 +63,47 @@ cc3 code3 0 20f
 cc2 code2 0 20f
 cc1 code1 0 20f
 cc0 code0 0 20f
+cwe we 0 20f
+caddr4 addr4 0 20f
+caddr3 addr3 0 20f
+caddr2 addr2 0 20f
+caddr1 addr1 0 20f
+caddr0 addr0 0 20f
+cwdata7 wdata7 0 20f
+cwdata6 wdata6 0 20f
+cwdata5 wdata5 0 20f
+cwdata4 wdata4 0 20f
+cwdata3 wdata3 0 20f
+cwdata2 wdata2 0 20f
+cwdata1 wdata1 0 20f
+cwdata0 wdata0 0 20f
 
 * Controller inputs at one threshold
 * A band between in_low and in_high turns an edge into 0-x-1, which Icarus
 * counts as two clock edges.
-ain [clk rst_n pd cal_en cmp code7 code6 code5 code4 code3 code2 code1 code0]
-+ [dclk drst dpd dcal dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] tologic
+ain [clk rst_n pd cal_en cmp code7 code6 code5 code4 code3 code2 code1 code0
++  we addr4 addr3 addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
++ [dclk drst dpd dcal dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++  dwe daddr4 daddr3 daddr2 daddr1 daddr0 dwdata7 dwdata6 dwdata5 dwdata4 dwdata3 dwdata2 dwdata1 dwdata0] tologic
 .model tologic adc_bridge(in_low={supply/2} in_high={supply/2} rise_delay=100p fall_delay=100p)
 
-* Controller, most significant bit first: dclk is in[12], pass_done_d is out[77]
-actrl [dclk drst dpd dcal dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
+* Controller, most significant bit first: dclk is in[26], pass_done_d is out[85]
+actrl [dclk drst dpd dcal dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++  dwe daddr4 daddr3 daddr2 daddr1 daddr0 dwdata7 dwdata6 dwdata5 dwdata4 dwdata3 dwdata2 dwdata1 dwdata0]
 + [pass_done_d pd_a_d sar_rst_d strobe_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 +  b3_d b2_d b1_d b0_d
 +  t2_15 t2_14 t2_13 t2_12 t2_11 t2_10 t2_9 t2_8 t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 t2_0_d
 +  t1_15 t1_14 t1_13 t1_12 t1_11 t1_10 t1_9 t1_8 t1_7 t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0_d
 +  w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1_d w0_d
-+  d15 d14 d13 d12 d11 d10_d d9_d d8 d7 d6 d5 d4 d3 d2 d1 d0_d] lamcaldac
++  d15 d14 d13 d12 d11 d10_d d9_d d8 d7 d6 d5 d4 d3 d2 d1 d0_d
++  rdata7_d rdata6_d rdata5_d rdata4_d rdata3_d rdata2_d rdata1_d rdata0_d] lamcaldac
 .model lamcaldac d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lamcaldac_cosim.vvp"]
 
 * Outputs read back
-aout [pass_done_d pd_a_d sar_rst_d strobe_d fine5_d b3_d t2_0_d t1_0_d w1_d w0_d d10_d d9_d d0_d]
-+ [pass_done pd_a sar_rst strobe fine5 b3 t2_0 t1_0 w1 w0 d10 d9 d0] toanalog
+aout [pass_done_d pd_a_d sar_rst_d strobe_d fine5_d b3_d t2_0_d t1_0_d w1_d w0_d d10_d d9_d d0_d
++  rdata7_d rdata6_d rdata5_d rdata4_d rdata3_d rdata2_d rdata1_d rdata0_d]
++ [pass_done pd_a sar_rst strobe fine5 b3 t2_0 t1_0 w1 w0 d10 d9 d0
++  rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={supply} out_undef={supply/2} input_load=20f t_rise=1n t_fall=1n)
 
 .control

@@ -7,10 +7,11 @@ module reset_outputs_tb;
     logic [7:0] code = 8'd0;
     wire [13:0] status;
     wire [15:0] t2, t1, w, d;
+    wire [7:0]  rdata;
 
     lamcaldac_cosim dut (
-        .in({clk, rst_n, pd, cal_en, cmp, code}),
-        .out_status(status), .out_t2(t2), .out_t1(t1), .out_w(w), .out_d(d)
+        .in({clk, rst_n, pd, cal_en, cmp, code, 1'b0, 5'd0, 8'd0}),
+        .out_status(status), .out_t2(t2), .out_t1(t1), .out_w(w), .out_d(d), .out_rdata(rdata)
     );
 
     always #50 clk = ~clk;
@@ -30,6 +31,7 @@ module reset_outputs_tb;
             $display("w_%0d %b", i, w[i]);
             $display("d_%0d %b", i, d[i]);
         end
+        for (int i = 0; i < 8; i++) $display("rdata%0d %b", i, rdata[i]);
         $finish;
     end
 endmodule
