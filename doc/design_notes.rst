@@ -590,6 +590,136 @@ Bus ports in xschem netlists
    xschem joins a bus port's bits with commas on the ``.subckt`` line, which
    ngspice takes as one node. The build splits them after netlisting.
 
+Controller
+----------
+
+The controller of commit 4d5c98c lacked the parts that review findings 27 and
+29 to 32, 45 and 52 ask for. Each is built as below, and the logic bench
+(``logic``) checks it through the controller's ports against vectors that
+``model/vectors.py`` writes from ``model/calibration.py``.
+
+Errors stored relative to REF (finding 32)
+   A unit's error was its code less the REF of its pass, and the spare's was
+   taken against the new REF, so a REF move of 1 f put the stand-in 2.5 f
+   off. The controller now stores absolute codes in quarters: 4 m + 16 (t' -
+   t) for a unit and 4 m for the spare, both 160 after reset. At the first
+   spare measurement after reset, where REF is set, every unit error is set
+   to that REF, so units not yet measured count as sitting at it. The
+   arithmetic is that of the model's ``Controller``, and the bench checks the
+   SAR code, REF, the written trim and the spare's stand-in of every slot
+   write against the model's sequence.
+
+Aborts restarting the pass (findings 27 and 52)
+   An abort on pd or cal_en restarted the pass at slot 0, so periodic aborts
+   never reached units 14 and 15 or the REF servo. The aborted slot now runs
+   again from its start when calibration resumes, and the residue and every
+   write before it stay, so the sequence of slot writes is that of a run
+   without aborts. With cal_en low for 0.5 us every 25 us the bench completed
+   14 passes at about 30.6 us each (28.8 us without aborts), and with pd high
+   for 2 us every 30 us two passes at 39 us each. Every pass wrote units 14
+   and 15, and REF moved at the ends of passes wherever the model moves it.
+
+cal_en not synchronised (finding 31)
+   cal_en now passes two flops, as pd does. Calibration stops on the third
+   rising edge after cal_en falls and restarts the aborted slot on the third
+   after it rises. A slot whose cal_en falls in its last two clocks is still
+   written, because the second flop passes the change only after the write
+   edge, as with pd.
+
+Controller clocked in power-down (findings 29 and 45)
+   The calibration engine and the cell controls run on a clock gated by
+   !pd_a, made of a latch that is open while clk is low and an AND gate. The
+   trims, stored errors, spare trim and REF run on a second gate of the same
+   kind, enabled by !pd_a or we, so they take a port write in power-down and
+   are otherwise stopped there. The reset, pd and cal_en synchronisers, pd_a,
+   the control and status registers and rdata, about 25 flops, stay on the
+   free clock, so the macro still wakes after reset. Yosys (``read_slang``,
+   ``synth``) takes the gates as two latches among 337 flops. The OpenROAD
+   flow has not been run on the gated controller yet.
+
+Register port (finding 45)
+   The port of the README's register table is built with registered rdata.
+   Trims and REF take a write only while the calibration hold is set or the
+   synchronised cal_en is low, which is also when the engine writes nothing,
+   so a port write and a slot write never meet. Any other write to them is
+   ignored and sets a status bit that stays until status is read. A trim
+   write moves the unit's stored error by 16 quarters a step, so the error
+   stays that of the cell at its new trim and the stand-in follows it. A REF
+   written after reset counts as set, so the first spare measurement keeps
+   it rather than overwriting what the host restored. The port also lets
+   ``mismatch`` write unit 1's trim, as finding 51 asks, which that bench
+   does not do yet.
+
+Logic bench
+   ``tb/run_logic.sh`` writes the vectors, compiles ``tb/ctrl_tb.sv`` with
+   Icarus, runs it and prints ``failures`` and ``reset_unknowns``. The bench
+   drives only the controller's ports and answers each strobe from the
+   decision table of the cell that w puts in the cal path, at the trim that
+   t1 and t2 show. A reference model of the controller's timing and stored
+   state, stepped from the inputs alone, gives every output after every
+   rising edge, including rdata and the frozen outputs in power-down. The
+   die of the vectors (seed 325) sets REF from a spare 4 codes below the
+   balance code, moves the servo in passes 1 to 5, drives a SAR code to 63
+   in the first pass only and saturates the residue. The bench covers pd
+   and cal_en at every clock of slot 0 before REF is set, of slot 15 and of
+   a middle slot, periodic aborts, a reset in mid-pass, a servo held for one
+   pass, two patterns written to every trim and REF and read back, writes
+   refused while calibration runs, a trim write moving its unit's stand-in,
+   and writes during reset and in power-down read back after the wake. It
+   starts with reset held and every other input unknown, and tests outputs
+   for unknown bits with a reduction XOR, because Icarus 13's ``$isunknown``
+   reported the known 86-bit concatenation of the outputs as unknown. On the
+   controller of this section it made 15,360 checks over 421 slot writes
+   with no failure, and no output bit of 86 was unknown in reset; a run
+   takes about 4 s. Of 22 small edits of the controller (the residue's
+   sign, a restart at slot 0, cal_en unsynchronised, relative errors, no
+   clock gate, the port's rules, the status bits, the start delay one clock
+   short and others) it caught 21. The one it passed lets writes through
+   during reset, where the registers are held in reset anyway. The planted
+   fault ``tests/cases/fault_logic_residue_sign.patch`` gives
+   19,886 failures, and ``signoff run`` with that patch as a ``[[fault]]`` fails
+   row ``logic_bench`` where the clean tree meets it.
+
+Co-simulation wrapper
+   The wrapper's input vector grew to 27 bits and a sixth output port
+   carries rdata, so no port is wider than 32 bits. The wrapper's comment
+   gives the order of both vectors. The decks drive we, addr
+   and wdata low from the stimulus files through the same bridges and
+   1 kOhm sources as the other controls, and rdata leaves through the
+   output bridges into 5 fF. The figures before and after, at tt (``signoff
+   sim``, commit 4d5c98c against this section's controller):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - ``cosim.swap_us``
+        - 8.95191
+        - 8.95196
+      * - ``cosim.rst_duty``
+        - 0.624944
+        - 0.625147
+      * - ``cosim.first_trial_us``, ``code_bits``, ``flags_high``
+        - 0.0015, 5, 0
+        - 0.0015, 5, 0
+      * - ``mismatch.sar_error_fine``, samples 1 and 2
+        - 0.0337, 0.8193
+        - 0.0349, 0.8207
+      * - ``mismatch.swap_lsb``, samples 1 and 2
+        - 0.2856, 0.1233
+        - 0.2856, 0.1233
+
+   ``cosim_dev`` runs with a 1 ns step, and its swap moved by 0.05 ns and
+   the reset duty by 0.03%, both within that step. ``mismatch`` converted
+   the same codes as before (44 and 42 on sample 1, 40 and 38 on sample 2),
+   the converted cells' currents moved by 0.1 nA at most, and
+   ``sar_error_fine`` by 0.0014 f at most, against a code step of 1 f. The
+   cell controls now launch from the gated clock, which in the RTL adds no
+   delay, so the co-simulated outputs still cross mid-supply 2 ns after the
+   clk pin (finding 30).
+
 Crossed corners
 ---------------
 

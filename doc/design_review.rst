@@ -227,7 +227,9 @@ not built yet names that part, which stands in ``signoff/pending``.
      - An abort restarts the pass at slot 0, so periodic pd or cal_en starve
        the last units and the REF servo.
      - Resume at the aborted slot.
-     - Not fixed yet: comes with the rest of the logic and its bench.
+     - ``logic.failures``: the logic bench aborts with cal_en low 0.5 us
+       every 25 us and with pd high 2 us every 30 us, and checks that passes
+       complete with units 14 and 15 and the servo.
    * - 28
      - major
      - pd is ignored while rst_n is low, so a macro held in reset draws 1.1
@@ -242,7 +244,9 @@ not built yet names that part, which stands in ``signoff/pending``.
      - The controller is not clock-gated in power-down, about 68 uA from its
        flops.
      - Gate the calibration engine and code path with pd_a.
-     - Not fixed yet: comes with the rest of the logic and the flow.
+     - ``logic.failures``: the bench checks that every cell control holds in
+       power-down. The flow's view of the gate comes with the flow, not built
+       yet.
    * - 30
      - major
      - The steer latches close 0.4 to 1.3 ns after the clk pin, leaving 0 to
@@ -255,13 +259,15 @@ not built yet names that part, which stands in ``signoff/pending``.
      - major
      - cal_en reaches most flops unsynchronised.
      - Synchronise cal_en.
-     - Not fixed yet: comes with the rest of the logic.
+     - ``logic.failures``: cal_en low at every clock of slots 0, 7 and 15,
+       with the abort on the third edge.
    * - 32
      - major
      - Unit errors are kept relative to REF, so after a REF move the stand-in
        is 2.5 f off.
      - Store errors as absolute codes.
-     - Not fixed yet: comes with the rest of the logic and the model.
+     - ``logic.failures``: every stand-in trim against the model's sequence,
+       over the passes in which REF moves.
    * - 33
      - minor
      - DM phase margin 58.6 degrees at ss, -40 C, 1.62 V with R and C low.
@@ -351,9 +357,12 @@ not built yet names that part, which stands in ``signoff/pending``.
      - major
      - Reset holds pd_a high, and a gated clock would then stop the reset
        synchroniser.
-     - Synchronisers, pd_a and the register port on the free clock.
-     - The controller bench and ``startup.settle_us``. Clock gating and the
-       register port come with the rest of the logic.
+     - Synchronisers, pd_a and the register port on the free clock; trims,
+       errors and REF take port writes in power-down, and a refused write
+       sets a status bit.
+     - ``logic.failures`` (trims and REF written during reset and in
+       power-down and read back after the wake, refused writes) and
+       ``startup.settle_us``.
    * - 46
      - minor
      - A mean of 30 sigmas with ddof 0 reads 0.952 of sigma.
@@ -394,6 +403,13 @@ not built yet names that part, which stands in ``signoff/pending``.
      - Row ``binary_match`` (sigma of ``tracking.binary_error_pct`` over 30
        samples at tt, -40 C), which stands in signoff/pending with its
        attempts in the design notes.
+   * - 52
+     - major
+     - Finding 27 stood: cal_en low 0.5 us every 25 us completed no pass in
+       500 us, and cal_en, absolute errors, clock gating and the register
+       port were still missing.
+     - As in findings 27, 29, 31, 32 and 45.
+     - ``logic.failures`` and ``logic.reset_unknowns``.
    * - 58
      - minor
      - No crossing at ss with 1.62 V and 85 C, where ``tran`` settles the

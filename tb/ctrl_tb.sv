@@ -44,10 +44,6 @@ module ctrl_tb;
             default:       clk = 1'bx;
         endcase
 
-    int edges = 0;
-
-    always @(posedge clk) edges++;
-
     int passed = 0;
     int failed = 0;
 
@@ -385,10 +381,6 @@ module ctrl_tb;
     end
 
     // Outputs against the model after every rising edge
-    function automatic string bits_of(input logic [15:0] value);
-        return $sformatf("%h", value);
-    endfunction
-
     task automatic check_outputs();
         if ((^{d, w, t1, t2, b, fine, sar_rst, strobe, pd_a, pass_done, rdata}) === 1'bx) begin
             check(1'b0, "unknown output");

@@ -3,12 +3,13 @@
 lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for a mixed-signal microcontroller. It runs at 10 MS/s from the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 C) with a full scale of 256 uA from a 16 uA reference, and holds its linearity by background calibration: the fifteen 16 uA unit cells take turns in a current SAR while a spare cell stands in for them at the output, and each unit's two-bit trim is chosen with the residue of the units before it. A folded-cascode fully differential OTA with a class-AB output stage turns the cell currents into 2 mV per LSB across 1 kOhm. Every current that must track a unit is built from one NMOS segment (W = 2 um, L = 4 um). The bias diode is a replica of a unit at its mean trim of 1.5, so a mean-trim unit carries the reference current, and the unit array is drawn by a Magic script as an 8 x 8 common-centroid grid inside a dummy ring.
 
 ```
- code[7:0] clk rst_n pd cal_en
-     |      |    |    |    |
- +---v------v----v----v----v------------------------------+
+ code[7:0] clk rst_n pd cal_en   addr,wdata,we   rdata
+     |      |    |    |    |          |            ^
+ +---v------v----v----v----v----------v------------+------+
  | lamcaldac_ctrl (SystemVerilog)                          |
- | input register, decode, rotation map, pd synchroniser,  |
- | SAR sequencer, trims, unit errors, residue, REF         |
+ | input register, decode, rotation map, synchronisers,    |
+ | SAR sequencer, trims, unit errors, residue, REF,        |
+ | register port, clock gate                               |
  +--+---------+---------+-----------+-----------+-----^---+
     | d,w     | b[3:0]  | t1,t2     | fine[5:0] | pd_a | cmp
     v         v         v           | sar_rst,  |      |
@@ -59,8 +60,8 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 | model_inl_stretch | `model.inl_lsb` | at most 0.25 LSB (stretch) | none | | | not built: there is no model bench yet |
 | model_sfdr_stretch | `model.sfdr_db` | at least 60 dB (stretch) | none | | | not built: there is no model bench yet |
 | model_agreement | `agree.inl_diff_lsb` | at most 0.15 LSB | none | | | pending: the agree bench is not built yet |
-| logic_bench | `logic.failures` | at most 0 failures | none | | | pending: the controller bench against the model's vectors is not built yet |
-| logic_reset | `logic.reset_unknowns` | at most 0 outputs | none | | | pending: the Icarus reset test of the controller is not built yet |
+| logic_bench | `logic.failures` | at most 0 failures | 0 failures | tt_025C_1v80 | RTL in Icarus, `signoff sim`, not yet a CI run | met |
+| logic_reset | `logic.reset_unknowns` | at most 0 outputs | 0 outputs | tt_025C_1v80 | RTL in Icarus, `signoff sim`, not yet a CI run | met |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
 | flow_violations | `flow.violations` | at most 0 violations | none | | | pending: the OpenROAD flow of the controller is not built yet |
@@ -83,7 +84,7 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 | stage_margin | `stage.margin_mv` | at least 50 mV | 77.5 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
 | unit_match | `units.spread_pct` | at most 0.6 % | 0.4432 % | tt_025C_1v80, mean of 30 samples | extracted, CI run of commit 1f64b7a | met |
 
-`noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. The behavioural model of the calibration, the agree bench, the controller's bench against the model's vectors with its reset test, the controller's OpenROAD flow, the planted fault that moves a figure of the model and the planted fault in the controller are not built yet and stand in `signoff/pending`.
+`noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. The behavioural model of the calibration, the agree bench, the controller's OpenROAD flow and the planted fault that moves a figure of the model are not built yet and stand in `signoff/pending`.
 
 ## Calibration on transistors
 
@@ -103,11 +104,32 @@ The arithmetic fed with the currents alone, through a SAR quantiser fitted to th
 | rst_n | in | Asynchronous reset, active low, released synchronously. While it is low the analog part is powered down, whatever pd is. |
 | code[7:0] | in | Sample, registered on the rising edge of clk |
 | pd | in | Power-down request, asynchronous. clk must keep running for four rising edges after pd rises, and may then stop low; pd_a is asserted on the fourth edge. Trims, unit errors, REF and the rotation state are kept. |
-| cal_en | in | Background calibration enable, sampled on the rising edge of clk |
+| cal_en | in | Background calibration enable, synchronised by two flops. Calibration stops on the third rising edge after cal_en falls and resumes on the third after it rises |
 | iref | in | 16 uA reference current sunk by the macro, opened and pulled to vdda in power-down. A unit at its mean trim equals iref within 0.15% at every corner with nominal devices, so full scale is 16 x iref. With mismatch the ratio has 0.54% sigma at tt, -40 C (`tracking`, commit b4f32d1) |
+| addr[4:0] | in | Register address, sampled on the rising edge of clk |
+| wdata[7:0] | in | Write data, sampled on the rising edge of clk while we is high |
+| we | in | Write enable, sampled on the rising edge of clk |
+| rdata[7:0] | out | The register that addr selected at the previous rising edge (registered, one clock of latency), 0 while reset is held |
 | voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV, about vcm = vdda/2. In power-down both outputs are pulled to vdda. After pd is released their common mode falls from vdda, dips to about 0.64 V and is within 10 mV of vcm 0.93 us after the release, while the differential output stays within 1.1 mV of zero (`tran` at ss_n40C_1v62, code 128, commit b4f32d1) |
 
-The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. A unit's trim goes to its trim switches without a latch, because it changes only at the end of the unit's own slot, while the unit is still in the cal path. The spare's trim is retimed with d and w, because the spare stays on the output while its stand-in trim changes. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 64 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
+The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. A unit's trim goes to its trim switches without a latch, because it changes only at the end of the unit's own slot, while the unit is still in the cal path. The spare's trim is retimed with d and w, because the spare stays on the output while its stand-in trim changes. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 64 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. A slot that pd, cal_en or the calibration hold aborts runs again from its start when calibration resumes, and everything written before it stays, so frequent aborts still complete passes. While pd_a is high the calibration engine and the cell controls are clock-gated and hold their state. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
+
+## Registers
+
+The register port is synchronous to clk. Trims are two bits wide, and REF and the stored errors are in quarter fine units (1/64 LSB).
+
+| Address | Register | Access | Contents |
+|---|---|---|---|
+| 0 | Spare trim | read, write | The spare's present stand-in trim. The next swap replaces a written value. |
+| 1 to 15 | Unit trims | read, write | The trim of unit k. A write also moves that unit's stored error by 16 quarters for each step of trim. |
+| 16 | REF | read, write | 160 after reset. A written REF counts as set, so the first spare measurement keeps it. |
+| 17 | Control | read, write | Bit 0 servo hold (REF does not move at the end of a pass), bit 1 calibration hold (calibration stops as with cal_en low) |
+| 18 | Status | read | Bits 3:0 passes completed since reset, saturating at 15; bit 4 REF set since reset; bit 5 a SAR code of 0 or 63 in the last pass; bit 6 a write was refused |
+| 19 to 31 | none | | Read 0 |
+
+A write to addresses 0 to 16 is taken only while the calibration hold is set or cal_en, after its synchroniser, is low. At any other time it is ignored and sets status bit 6, which stays set until status is read (a clock with addr at 18 and we low). Control is always writable, and a write to status or an unused address has no effect. Writes have no effect while reset is held and for two clocks after rst_n rises.
+
+The port, the control and status registers, the reset, pd and cal_en synchronisers and pd_a run on the free clock, and the trims, errors and REF take a write while pd_a is high. To restore them in power-down, set the calibration hold, write them, release pd, and clear the hold.
 
 ## Using the design
 
@@ -119,9 +141,9 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | `make test` | Everything that CI runs: the build, the Python tests, the controller testbench, and `signoff run` on `signoff/unit_array.toml` and `signoff/lamcaldac.toml` |
 | `make netlists` | Netlists every leaf cell into `build/xschem/` |
 | `make layout` | Draws the unit array with `layout/unit_array.tcl` into `build/layout/unit_array.gds` |
-| `make logic` | Runs the controller testbench; it fails on a failing case that is not a listed miss, its watchdog, a missing summary or an error from vvp |
+| `make logic` | Runs the controller testbench against vectors that `model/vectors.py` writes from the calibration model; it fails on a failing case that is not a listed miss, its watchdog, a missing summary or an error from vvp |
 | `make seeds` | Runs `mismatch` and `calibrate` at ten mismatch seeds at tt and `mismatch` at ten seeds at ss, outside CI |
 | `make sim BENCH=tran CORNER=ss_n40C_1v62` | One bench at one corner |
 | `make signoff` | The whole sign-off run |
 
-`make test` took 43.0 minutes and 230 CPU-minutes on 8 cores in the CI run of commit 1f64b7a, most of it in the two `calibrate` runs (about 39 minutes each), so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+`make test` took 43.0 minutes and 230 CPU-minutes on 8 cores in the CI run of commit 1f64b7a, most of it in the two `calibrate` runs (about 39 minutes each), so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
