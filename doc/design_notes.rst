@@ -718,7 +718,8 @@ Co-simulation wrapper
    ``sar_error_fine`` by 0.0014 f at most, against a code step of 1 f. The
    cell controls now launch from the gated clock, which in the RTL adds no
    delay, so the co-simulated outputs still cross mid-supply 2 ns after the
-   clk pin (finding 30).
+   clk pin (finding 30). ``startup`` at tt, which runs the copy of the top
+   with its reset-high drivers on vccd, settled in 1.108 us (limit 2 us).
 
 Crossed corners
 ---------------

@@ -168,7 +168,7 @@ module lamcaldac_ctrl (
     assign cal_stopped   = cal_hold || !cal_sync;
     assign write_taken   = port_write && addr <= ADDR_REF && cal_stopped;
     assign write_refused = port_write && addr <= ADDR_REF && !cal_stopped;
-    assign selected_cell          = addr[3:0];
+    assign selected_cell = addr[3:0];
     assign new_trim      = wdata[1:0];
 
     // Slot decision
@@ -192,7 +192,7 @@ module lamcaldac_ctrl (
         slot_written     = 1'b0;
         done_next        = 1'b0;
 
-        abort         = pd_sync || cal_hold || !cal_sync;
+        abort         = pd_sync || cal_stopped;
         measured      = value_t'({sar_code, 2'b00});
         present_trim  = (slot == 0) ? 2'd2 : trim[slot];
         error         = measured - value_t'(reference);
