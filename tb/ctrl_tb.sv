@@ -493,10 +493,23 @@ module ctrl_tb;
     endtask
 
     // Register port: inputs change 30 ns after a rising edge, and rdata
-    // shows the register one edge after addr
+    // shows the register one edge after addr. Between accesses addr rests
+    // on one register or alternates between REF and status, so that every
+    // value they take is read.
+    localparam int PARK_ALTERNATE = -1;
     int park_address = ADDR_REF;
+    bit port_busy = 1'b0;
+
+    function automatic logic [4:0] park_value();
+        return park_address == PARK_ALTERNATE ? 5'(ADDR_REF) : 5'(park_address);
+    endfunction
+
+    always @(posedge clk) #30
+        if (stimulus_on && !port_busy && park_address == PARK_ALTERNATE)
+            addr = (addr == ADDR_REF) ? 5'(ADDR_STATUS) : 5'(ADDR_REF);
 
     task automatic port_write(input int address, input int value);
+        port_busy = 1'b1;
         @(posedge clk) #30;
         addr = 5'(address);
         wdata = 8'(value);
@@ -504,23 +517,28 @@ module ctrl_tb;
         @(posedge clk) #30;
         we = 1'b0;
         wdata = 8'b0;
-        addr = 5'(park_address);
+        addr = park_value();
+        port_busy = 1'b0;
     endtask
 
     task automatic port_read(input int address, output int value);
+        port_busy = 1'b1;
         @(posedge clk) #30;
         addr = 5'(address);
         we = 1'b0;
         @(posedge clk) #2;
         value = rdata;
         #28;
-        addr = 5'(park_address);
+        addr = park_value();
+        port_busy = 1'b0;
     endtask
 
     task automatic park(input int address);
         park_address = address;
+        port_busy = 1'b1;
         @(posedge clk) #30;
-        if (!we) addr = 5'(address);
+        if (!we) addr = park_value();
+        port_busy = 1'b0;
     endtask
 
     // Read every trim and REF and compare with what the model holds
@@ -742,7 +760,7 @@ module ctrl_tb;
         check(value == 0, $sformatf("status %h after reset", value));
 
         $display("pd at every clock of slot 0 before REF is set");
-        park(ADDR_STATUS);
+        park(PARK_ALTERNATE);
         for (int phase = 0; phase <= LAST_PHASE; phase++) begin
             if (phase == LAST_PHASE - 1) check(m_pending, "REF set before slot 0 was first written");
             abort_at(0, phase, 1'b1);
@@ -812,7 +830,7 @@ module ctrl_tb;
         release_reset();
 
         $display("cal_en low at every clock of slot 0 before REF is set");
-        park(ADDR_STATUS);
+        park(PARK_ALTERNATE);
         for (int phase = 0; phase <= LAST_PHASE + 1; phase++) abort_at(0, phase, 1'b0);
         park(ADDR_REF);
 
@@ -843,7 +861,7 @@ module ctrl_tb;
         $display("pd for 2 us every 30 us from reset");
         apply_reset();
         release_reset();
-        park(ADDR_STATUS);
+        park(PARK_ALTERNATE);
         periodic_pd = 1'b1;
         run_passes(2, "pd aborts", 1'b1);
         periodic_pd = 1'b0;

@@ -112,7 +112,7 @@ The arithmetic fed with the currents alone, through a SAR quantiser fitted to th
 | rdata[7:0] | out | The register that addr selected at the previous rising edge (registered, one clock of latency), 0 while reset is held |
 | voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV, about vcm = vdda/2. In power-down both outputs are pulled to vdda. After pd is released their common mode falls from vdda, dips to about 0.64 V and is within 10 mV of vcm 0.93 us after the release, while the differential output stays within 1.1 mV of zero (`tran` at ss_n40C_1v62, code 128, commit b4f32d1) |
 
-The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. A unit's trim goes to its trim switches without a latch, because it changes only at the end of the unit's own slot, while the unit is still in the cal path. The spare's trim is retimed with d and w, because the spare stays on the output while its stand-in trim changes. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 64 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. A slot that pd, cal_en or the calibration hold aborts runs again from its start when calibration resumes, and everything written before it stays, so frequent aborts still complete passes. While pd_a is high the calibration engine and the cell controls are clock-gated and hold their state. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
+The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. A unit's trim goes to its trim switches without a latch, because it changes only at the end of the unit's own slot, while the unit is still in the cal path. The spare's trim is retimed with d and w, because the spare stays on the output while its stand-in trim changes. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 64 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. A slot that pd, cal_en or the calibration hold aborts runs again from its start when calibration resumes, and everything written before it stays, so frequent aborts still complete passes. While pd_a is high the calibration engine and the cell controls are clock-gated and hold their state, and the cell controls follow code again from the first rising edge after pd_a falls. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
 
 ## Registers
 
