@@ -83,7 +83,7 @@ def expected_slots(table, passes=PASSES):
 
 
 def coverage(lines, saturated):
-    """What the bench needs from the sequence, with the reason each is missing."""
+    """The cases that the bench needs and the sequence misses."""
     passes = max(line[0] for line in lines)
     rails = [any(line[2] in (0, cal.CODE_MAX) for line in lines if line[0] == number) for number in range(1, passes + 1)]
     moves = [line[3] != previous[3] for previous, line in zip(lines, lines[1:]) if line[1] == cal.UNITS]
