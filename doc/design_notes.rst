@@ -718,8 +718,12 @@ Co-simulation wrapper
    ``sar_error_fine`` by 0.0014 f at most, against a code step of 1 f. The
    cell controls now launch from the gated clock, which in the RTL adds no
    delay, so the co-simulated outputs still cross mid-supply 2 ns after the
-   clk pin (finding 30). ``startup`` at tt, which runs the copy of the top
-   with its reset-high drivers on vccd, settled in 1.108 us (limit 2 us).
+   clk pin (finding 30). ``tran`` at tt printed the same figures before and
+   after to every printed digit (settling 13.46 and 49.11 ns, conversion
+   error 0.142 LSB, power-down 0.243 and 0.342 uA, wake 1.146 us, 2 trims
+   moved and none changed over the power-down). ``startup`` at tt, which
+   runs the copy of the top with its reset-high drivers on vccd, settled in
+   1.108 us (limit 2 us).
 
 Crossed corners
 ---------------
