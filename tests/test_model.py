@@ -1,5 +1,6 @@
 # Known answers of the lamcaldac model
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from model import blocks  # noqa: E402
 from model import calibration as cal  # noqa: E402
 from model import dies as model  # noqa: E402
 from model import run  # noqa: E402
+from model import vectors  # noqa: E402
 
 CODES = np.arange(256)
 
@@ -148,14 +150,6 @@ def test_calibration_brings_a_drawn_die_set_within_limits():
 
 
 def synthetic_statistics():
-    """Statistics near the design's, written by hand."""
-    trims = 16e-6 + 4 * model.FINE * (np.arange(4) - 1.5)
-    current = np.linspace(-255e-6, 255e-6, 511)
-    return model.Statistics(
-        trim_current=trims, main_sigma=0.005, step_sigma=np.array([0.01, 0.014]) * 4 * model.FINE,
-        binary_sum_mean=0.001, binary_sum_sigma=0.0025,
-        binary_split_mean=model.BINARY_WEIGHTS / 15, binary_split_sigma=np.full(4, 0.001),
-        fine_mean=model.FINE * 2.0 ** np.arange(6), fine_gain_sigma=0.01, fine_sigma=0.01 / np.sqrt(2.0 ** np.arange(6)),
-        mirror_mean=16e-6 - 40 * model.FINE, mirror_sigma=0.3 * model.FINE,
-        offset_mean=0.0, offset_sigma=0.2, drift_mean=0.0, drift_sigma=0.002, noise=0.05,
-        stage_current=current, stage_output=1e3 * current)
+    """The logic bench's statistics with the design's unit sigma, drift and noise."""
+    return dataclasses.replace(vectors.logic_statistics(), main_sigma=0.005, binary_sum_mean=0.001,
+                               drift_sigma=0.002, noise=0.05)

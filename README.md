@@ -145,5 +145,6 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | `make seeds` | Runs `mismatch` and `calibrate` at ten mismatch seeds at tt and `mismatch` at ten seeds at ss, outside CI |
 | `make sim BENCH=tran CORNER=ss_n40C_1v62` | One bench at one corner |
 | `make signoff` | The whole sign-off run |
+| `make datasheet RUN=build/signoff RUN_NAME="..."` | The datasheet's results table and plots from a finished run, with no simulation |
 
-`make test` took 43.0 minutes and 230 CPU-minutes on 8 cores in the CI run of commit 1f64b7a, most of it in the two `calibrate` runs (about 39 minutes each), so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage` and `tracking` in `benches/`, and `units` for the drawn array alone. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration arithmetic in `model/`. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+`make test` took 43.0 minutes and 230 CPU-minutes on 8 cores in the CI run of commit 1f64b7a, most of it in the two `calibrate` runs (about 39 minutes each), so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage`, `tracking` and `agree` in `benches/`, and `units` for the drawn array alone. `model` runs `python3 -m model.bench`, which simulates the unit, binary, fine DAC, comparator and output-stage blocks at its corner and then calibrates 1000 Monte Carlo dies with the controller's arithmetic. `flow` runs `benches/flow.py`, which takes the controller through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration model in `model/`. `doc/datasheet.md` is the user's datasheet. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
