@@ -38,7 +38,7 @@ BIT_CLOCKS = 2
 SLOT_CLOCKS = 18
 
 # Clocks of the calibrate bench; measure.py reads the same table
-CALIBRATE = {"raw": 24, "raw_clocks": 1, "enable": 41, "hold": 336, "calibrated": 338, "calibrated_clocks": 1}
+CALIBRATE = {"raw": 24, "raw_clocks": 1, "enable": 41, "hold": 333, "calibrated": 335, "calibrated_clocks": 1}
 
 
 def calibrate():
