@@ -65,9 +65,12 @@ def worst_slack(text, scene, side):
         words = line.split()
         if not words or words == ["Group", "Slack"] or set(line.strip()) == {"-"}:
             continue
-        if len(words) != 2 or not re.fullmatch(r"-?\d+(\.\d+)?", words[1]):
+
+        # Group names such as "gated clock" hold spaces, so the slack is the last word
+        group, _, slack = line.strip().rpartition(" ")
+        if not group.strip() or not re.fullmatch(r"-?\d+(\.\d+)?", slack):
             raise FlowError(f"unread line in the {side} slack report for {scene}: {line}")
-        slacks.append(float(words[1]))
+        slacks.append(float(slack))
     if not slacks:
         raise FlowError(f"no slack figure in the {side} report for {scene}:\n{block.group(1)}")
     return min(slacks)

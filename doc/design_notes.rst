@@ -793,6 +793,20 @@ path runs from the SAR code registers, clocked on the falling edge, to REF,
 so it has half a clock. Note that ``report_checks`` prints slack to 10 ps,
 and ``6_report.json`` gives 0.296 ns for the same hold.
 
+Slack groups with spaces in their names
+   With the clock gate and the asynchronous resets of the finished
+   controller, ``report_checks`` prints three path groups, ``clk``,
+   ``gated clock`` and ``asynchronous``, and the readout stopped at the
+   second one's name (flow bench in the clean-clone CI run of commit
+   010b5fd). The readout now takes the last word of each line as its slack
+   and still stops on a line it cannot read. Read from that run's report,
+   the routed controller has 14.08 ns of setup slack at slow and 28.72 ns at
+   fast (``clk``), and 0.62 ns of hold slack at slow and 0.29 ns at fast,
+   where the asynchronous-reset removal check and ``clk`` both read 0.29 ns.
+   The clock-gate enable checks read 46.27 and 1.90 ns at slow and 48.93
+   and 0.61 ns at fast. Routing took 27 minutes on two threads beside the
+   rest of CI.
+
 Controller
 ----------
 
