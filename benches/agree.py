@@ -11,7 +11,7 @@ from model import calibration as cal  # noqa: E402
 from model import dies as model  # noqa: E402
 
 ELEMENTS = 20
-HOLD = 100e-9
+HOLD = 60e-9
 SAMPLE_BEFORE_END = 5e-9
 
 

@@ -10,7 +10,7 @@ iref0 refdiode 0 16u
 xrefdiode refdiode refdiode refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefmirror iref refdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* the cells follow the stimulus, one state every 100 ns: no element, units 1
+* the cells follow the stimulus, one state every 60 ns: no element, units 1
 * to 15 and binary cells 1, 2, 4 and 8 alone, then the 256 codes; the
 * latches stay transparent with clk low, the spare sits in the cal path, the
 * units at trim 2 and the SAR idles at 40
@@ -124,7 +124,7 @@ cloadn voutn 0 10p
 .control
 echo "stepping the codes and elements"
 save voutp voutn
-tran 1n 27.6u 0 2n
+tran 1n 16.56u 0 2n
 wrdata agree_output.txt v(voutp)-v(voutn)
 .endc
 .end

@@ -109,10 +109,10 @@ def startup():
     return stimulus
 
 
-# The agree bench holds each state for one clock's time: no element, then each
-# of units 1 to 15 and binary cells 1, 2, 4 and 8 alone, then the codes in
-# order, so that no step is larger than two cells
-AGREE_HOLD = 100e-9
+# The agree bench holds each state for 60 ns: no element, then each of units 1
+# to 15 and binary cells 1, 2, 4 and 8 alone, then the codes in order, so that
+# no step is larger than two cells
+AGREE_HOLD = 60e-9
 AGREE_ELEMENTS = 20
 
 

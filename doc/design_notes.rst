@@ -515,6 +515,24 @@ Fine DAC bias wake
    time constant of about 1.4 us (143 kOhm against about 10 pF, by
    estimate), 2 mV of error moves it about 0.14 mV a clock, 0.007 f.
 
+A conversion of the next pass in calibrate's record
+   With the 32-clock start delay and cal_en through its synchroniser, the
+   pass of ``calibrate`` ended at 33.10 us, five clocks before the hold, so
+   slot 0 of the next pass started and strobed once before the hold stopped
+   it, and ``measure.py`` stopped on a conversion of one strobe (clean-clone
+   CI run of commit 010b5fd). The hold now comes two clocks after the pass
+   ends, before the next pass's first strobe.
+
+Start-up slower with the larger binary splitter
+   With the binary splitter of attempt 4 (see "Binary sum against the units
+   with mismatch"), whose stacked gates carry about four times the area,
+   ``startup.settle_us`` rose from 1.06 to 1.13 us to 1.89 to 1.93 us at the
+   three corners (limit 2 us, clean-clone CI run of commit 010b5fd). That
+   the larger gate, charged by the mirror after the bias comes up, sets the
+   slower start-up is an estimate; the fine DAC bias of attempt 3 changed in
+   the same span and no run separates the two. ``tran.wake_us`` stayed at
+   1.11 to 1.26 us. The row is met with 3.5% to spare at ss.
+
 Measurement path
 ----------------
 
@@ -1286,11 +1304,18 @@ Worst die against the row (open)
 Model against transistors
    ``agree`` first swept the analog macro's codes and elements with DC
    sweeps, but every point fell back to gmin stepping (47 points in 12
-   minutes). It now holds each of the 256 codes and then each element alone
-   for 200 ns in one transient, the cell controls coming from a d_source
-   through bridges with 1 ns edges, and reads the output 5 ns before each
-   change. An element's current is half the output change from no element
-   to that element alone.
+   minutes). It now holds no element, each element alone and then each of
+   the 256 codes in turn for 60 ns in one transient, the cell controls coming
+   from a d_source through bridges with 1 ns edges, and reads the output 5 ns
+   before each change. No step is then larger than two cells, and in a run
+   with 200 ns holds the output was within 1 uV of its settled level 45 ns
+   after each change (0.0005 LSB) and within 0.1 uV of a run with a
+   relative tolerance ten times tighter, so the default tolerances are kept. An
+   element's current is half the output change from no element to that
+   element alone. In the clean-clone CI run of commit 010b5fd, with 100 ns
+   holds, the largest difference from the model over the codes was 0.0025
+   and 0.0017 LSB on samples 1 and 2, against 0.15, with 0.373 LSB of INL
+   on the transistors of sample 1 at reset trims; a run took 12 minutes.
 
 Simulation time
 ---------------
@@ -1356,21 +1381,20 @@ Device bypass
 CPU time of each bench
 ----------------------
 
-Each figure is the wall time of one ngspice run (one thread) from its deck to
-the end of its log in the CI run of commit 1f64b7a, ``time bash .ci/run`` on
-a clean clone with 8 cores: 43.0 minutes of wall time and 229.7 CPU-minutes
-(user), against the 30 minutes and 100 CPU-minutes aimed at, so both budgets
-are still missed. On 2 cores the same run would take about 115 minutes (the
-CPU time over two, longer than the longest chain of runs, a ``calibrate`` run
-of 39 minutes), against the 75 minutes aimed at and inside CI's 120 by only
-5 minutes. The CI run of commit 1f3b92d took 39.7 minutes and 207.7
-CPU-minutes, and CI runs of the same commit have differed by up to 15%.
-Commit 1f64b7a reads each boundary code of ``calibrate`` for one clock
-(40.1 to 38.2 us simulated) and ends ``startup`` at 13 us (was 14), but its
-``tran`` and ``mismatch`` runs took 12% longer a run than at commit 1f3b92d
-for the same simulated time; whether that is the new bias and binary
-circuits or the machine was not separated. ``calibrate`` is allowed 90
-minutes a run.
+Each figure is the wall time of one run (one thread, two for the flow) from
+its deck to the end of its log in the clean-clone CI run of commit 010b5fd,
+``time bash .ci/run`` with 8 cores: 59.6 minutes of wall time and 302.7
+CPU-minutes (user), against the 30 minutes and 100 CPU-minutes aimed at, so
+both budgets are missed. On 2 cores the same run would take about 151
+minutes (the CPU time over two, longer than the longest chain of runs, a
+``calibrate`` run of 36 minutes), over CI's limit of 120. The model, agree
+and flow benches and the two new planted faults added about 80
+CPU-minutes; the 32-clock start delay took ``mismatch`` from 60 to 43
+CPU-minutes and ``calibrate`` from 77 to 71. That run's ``calibrate`` and
+``flow`` ended in errors that later commits mend (see "A conversion of the
+next pass in calibrate's record" and "Slack groups with spaces in their
+names"), which changes neither's running time. ``agree`` ran with 100 ns
+holds there; it now holds 60 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1381,48 +1405,64 @@ minutes a run.
      - Seconds a run
      - CPU-minutes in all
    * - ``calibrate``
-     - 38.2 us transient
+     - 35.6 us transient
      - 2
-     - 2,308 to 2,326
-     - 77
+     - 2,113 to 2,142
+     - 71
    * - ``tran``
      - 24 us transient
      - 3
-     - 1,164 to 1,222
-     - 60
+     - 1,132 to 1,176
+     - 58
+   * - ``flow``
+     - the controller through the OpenROAD flow, two threads
+     - 1
+     - 1,640
+     - 27 of wall time
    * - ``mismatch``
-     - 11 us transient
+     - 8.2 us transient
      - 6
-     - 564 to 626
-     - 60
+     - 407 to 471
+     - 43
+   * - ``agree``
+     - 27.6 us transient of the analog macro
+     - 2
+     - 710 to 719
+     - 24
    * - ``startup``
      - 13 us transient, supply ramp
      - 3
-     - 263 to 268
-     - 13
+     - 287 to 297
+     - 15
+   * - ``model``
+     - operating points and DC sweeps of the blocks, 1000 dies
+     - 6
+     - 113 to 154
+     - 14
    * - ``stage``
      - operating points and .ac
      - 3
-     - 119 to 265
-     - 9
-   * - ``loops``, ``psrr``, ``noise``, ``tracking``
-     - .ac, .noise, operating points (``tracking`` 33 runs, 30 of them samples)
-     - 45
-     - 2 to 64
+     - 98 to 252
+     - 8
+   * - ``loops``, ``psrr``, ``noise``, ``tracking``, ``logic``
+     - .ac, .noise, operating points, Icarus
+     - 46
+     - 2 to 61
      - 7
-   * - the planted fault (``loops``)
-     - .ac
-     - 3
-     - about 79 in all
-     - 1
+   * - the planted faults (``model``, ``loops``, ``logic``)
+     - as their benches
+     - 10
+     - 5 to 157
+     - 17
    * - ``units`` (unit_array)
      - operating points
      - 30
      - 1 to 2
      - 1
 
-``calibrate`` sets CI's wall time on 8 cores: its two runs start first and
-end about 39 minutes later. Most of a run's time points sit at the clock edges (see
+On 8 cores the ``calibrate`` runs start first and end after about 36
+minutes; the flow started 16 minutes in and routed for 27, and the planted
+faults ran last. Most of a whole-macro run's time points sit at the clock edges (see
 "Where the time points go"), and three quarters of each point goes into
 evaluating the 985 transistors, so what is left to cut is transistors that
 switch at the edges and simulated time. The attempts so far, with what each
