@@ -1316,6 +1316,8 @@ Model against transistors
    holds, the largest difference from the model over the codes was 0.0025
    and 0.0017 LSB on samples 1 and 2, against 0.15, with 0.373 LSB of INL
    on the transistors of sample 1 at reset trims; a run took 12 minutes.
+   With 60 ns holds it was 0.0026 and 0.0034 LSB (``signoff sim`` of
+   ``agree`` at tt, commit 5d82073), about 7.5 minutes a run.
 
 Simulation time
 ---------------
@@ -1425,7 +1427,7 @@ holds there; it now holds 60 ns.
      - 407 to 471
      - 43
    * - ``agree``
-     - 27.6 us transient of the analog macro
+     - 27.6 us transient of the analog macro (16.6 us since)
      - 2
      - 710 to 719
      - 24

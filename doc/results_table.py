@@ -52,11 +52,25 @@ def worst(row, values):
     return max(values, key=lambda item: item[1] if "max" in row else abs(item[1]))
 
 
+def read_values(csv_path):
+    values = {}
+    with csv_path.open() as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return values
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: results_table.py RUN", file=sys.stderr)
+    # Rows that the run lacks may be filled from other runs: --also FOLDER NAME, any number of times
+    if len(argv) < 2 or len(argv) % 3 != 2 or any(flag != "--also" for flag in argv[2::3]):
+        print("usage: results_table.py RUN [--also FOLDER RUN] ...", file=sys.stderr)
         return 2
     run = argv[1]
+    others = [(Path(folder) / "spec" / "values.csv", name) for folder, name in zip(argv[3::3], argv[4::3])]
+    for path, _ in others:
+        if not path.exists():
+            print(f"results_table.py: {path} is missing", file=sys.stderr)
+            return 1
     pending = pending_keys()
     lines = ["| Row | Figure | Limit | Measured (worst) | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
     for config, source in CONFIGS.items():
@@ -64,13 +78,16 @@ def main(argv):
         if not csv_path.exists():
             print(f"results_table.py: {csv_path} is missing", file=sys.stderr)
             return 1
-        values = {}
-        with csv_path.open() as handle:
-            for record in csv.DictReader(handle):
-                values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+        values = read_values(csv_path)
         print(f"read {sum(map(len, values.values()))} values of {config}", file=sys.stderr)
         for row in rows_of(config):
             name = row["name"]
+            source_run = run
+            for path, other in others:
+                filled = read_values(path) if config == "lamcaldac" else {}
+                if name not in values and name in filled:
+                    values[name], source_run = filled[name], other
+                    print(f"{name}: taken from {other}", file=sys.stderr)
             key = f"{config}:spec:{name}"
             figure, limit = f"`{row['figure']}`", limit_text(row)
             if key in pending and name not in values:
@@ -85,7 +102,7 @@ def main(argv):
             status = "printed" if "max" not in row and "min" not in row else ("missed" if missed else "met")
             if key in pending:
                 status = f"{status}, pending"
-            lines.append(f"| {name} | {figure} | {limit} | {value:.4g} {row.get('unit', '')} | {where} | {source}, {run} | {status} |")
+            lines.append(f"| {name} | {figure} | {limit} | {value:.4g} {row.get('unit', '')} | {where} | {source}, {source_run} | {status} |")
     print("\n".join(lines))
     return 0
 
