@@ -247,16 +247,16 @@ not built yet names that part, which stands in ``signoff/pending``.
        flops.
      - Gate the calibration engine and code path with pd_a.
      - ``logic.failures``: the bench checks that every cell control holds in
-       power-down. The flow's view of the gate comes with the flow, not built
-       yet.
+       power-down. In the flow the clock-gate enable checks read +46.27 and
+       +1.90 ns at slow and +48.93 and +0.61 ns at fast (clean-clone CI run of
+       commit 010b5fd, read from its report).
    * - 30
      - major
      - The steer latches close 0.4 to 1.3 ns after the clk pin, leaving 0 to
        0.3 ns of hold margin, hidden by the bridges' 1 ns delay.
      - A 2 ns minimum output delay in the flow's constraints, and exactly
        that delay in the co-simulation.
-     - ``tran.latch_at_rising``. ``flow.hold_slack_ns`` comes with the flow,
-       not built yet.
+     - ``tran.latch_at_rising`` and ``flow.hold_slack_ns``.
    * - 31
      - major
      - cal_en reaches most flops unsynchronised.
@@ -269,7 +269,8 @@ not built yet names that part, which stands in ``signoff/pending``.
        is 2.5 f off.
      - Store errors as absolute codes.
      - ``logic.failures``: every stand-in trim against the model's sequence,
-       over the passes in which REF moves.
+       over the passes in which REF moves. ``model.inl_lsb`` scores the pass
+       after a REF move.
    * - 33
      - minor
      - DM phase margin 58.6 degrees at ss, -40 C, 1.62 V with R and C low.

@@ -33,7 +33,7 @@ lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for
 
 ## Results
 
-The table below is written by `doc/results_table.py` from the values of a whole `signoff run` of both configurations, as CI runs it. Every bench of the `lamcaldac` configuration simulates the unit array from its extracted layout and every other block from its schematic. A row that is not built stands in `signoff/pending`.
+The table below is written by `doc/results_table.py` from the values of a whole `signoff run` of both configurations, as CI runs it, and rows that run lacks are taken from the single-bench runs that its Source column names. Every bench of the `lamcaldac` configuration simulates the unit array from its extracted layout and every other block from its schematic, and the model's rows come from the model fed by those simulations. A row that is not met or not built stands in `signoff/pending`.
 
 | Row | Figure | Limit | Measured (worst) | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 | stage_margin | `stage.margin_mv` | at least 50 mV | 77.5 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
 | unit_match | `units.spread_pct` | at most 0.6 % | 0.4432 % | tt_025C_1v80, mean of 30 samples | extracted, CI run of commit 1f64b7a | met |
 
-`noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. The behavioural model of the calibration, the agree bench, the controller's OpenROAD flow and the planted fault that moves a figure of the model are not built yet and stand in `signoff/pending`.
+`noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. `model.*` rows come from the behavioural model of the calibration, fed at each corner by block simulations of the same run. The rows and plan parts that are not met or not built yet stand in `signoff/pending`.
 
 ## Calibration on transistors
 
@@ -147,4 +147,4 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | `make signoff` | The whole sign-off run |
 | `make datasheet RUN=build/signoff RUN_NAME="..."` | The datasheet's results table and plots from a finished run, with no simulation |
 
-`make test` took 43.0 minutes and 230 CPU-minutes on 8 cores in the CI run of commit 1f64b7a, most of it in the two `calibrate` runs (about 39 minutes each), so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage`, `tracking` and `agree` in `benches/`, and `units` for the drawn array alone. `model` runs `python3 -m model.bench`, which simulates the unit, binary, fine DAC, comparator and output-stage blocks at its corner and then calibrates 1000 Monte Carlo dies with the controller's arithmetic. `flow` runs `benches/flow.py`, which takes the controller through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration model in `model/`. `doc/datasheet.md` is the user's datasheet. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+`make test` took 59.6 minutes and 303 CPU-minutes on 8 cores in the clean-clone CI run of commit 010b5fd, with the two `calibrate` runs taking about 36 minutes each and the `flow` run 27, so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage`, `tracking` and `agree` in `benches/`, and `units` for the drawn array alone. `model` runs `python3 -m model.bench`, which simulates the unit, binary, fine DAC, comparator and output-stage blocks at its corner and then calibrates 1000 Monte Carlo dies with the controller's arithmetic. `flow` runs `benches/flow.py`, which takes the controller through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration model in `model/`. `doc/datasheet.md` is the user's datasheet. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.

@@ -35,15 +35,18 @@ The register port (addr, wdata, we and rdata) is synchronous to clk and runs on 
 
 | Address | Name | Access | Bits | Reset | Description |
 |---|---|---|---|---|---|
-| 0 | spare trim | read, write | 1:0 | 2 | Present stand-in trim of the spare (cell 0) |
+| 0 | spare trim | read, write | 1:0 | 2 | Present stand-in trim of the spare (cell 0). The next swap replaces a written value. |
 | 1 to 15 | unit trim | read, write | 1:0 | 2 | Trim of unit cell 1 to 15 |
-| 16 | REF | read, write | 7:0 | 160 | SAR balance code in quarter fine units. It is set from the spare after reset. |
-| 17 | control | read, write | 0 | pending | Servo hold. REF does not move at the end of a pass. |
-| | | | 1 | pending | Calibration hold. Calibration stops as it does with cal_en low. |
-| 18 | status | read only | pending | 0 | Passes completed, 4 bits, saturating at 15 |
-| | | | pending | 0 | REF set since reset |
-| | | | pending | 0 | SAR at code 0 or 63 in the last pass |
-| | | | pending | 0 | A write was ignored. The bit is sticky until status is read. |
+| 16 | REF | read, write | 7:0 | 160 | SAR balance code in quarter fine units. It is set from the spare after reset; a written REF counts as set, so the first spare measurement keeps it. |
+| 17 | control | read, write | 0 | 0 | Servo hold. REF does not move at the end of a pass. |
+| | | | 1 | 0 | Calibration hold. Calibration stops as it does with cal_en low. |
+| 18 | status | read only | 3:0 | 0 | Passes completed since reset, saturating at 15 |
+| | | | 4 | 0 | REF set since reset |
+| | | | 5 | 0 | A SAR code of 0 or 63 in the last pass |
+| | | | 6 | 0 | A write was refused. The bit is sticky until status is read. |
+| 19 to 31 | none | | | | Read 0 |
+
+rdata is registered: it shows the register that addr selected at the previous rising edge of clk, and it is 0 while reset is held. Writes have no effect while reset is held and for two clocks after rst_n rises.
 
 A trim or REF write is taken only while calibration is held (control bit 1) or cal_en is low. A trim write also moves that unit's stored error by 16 quarter fine units for every step of the change, so the next decisions see the unit as written. A trim or REF write at any other time is ignored and sets the ignored-write bit of status.
 
@@ -165,11 +168,10 @@ The unit array of `layout/unit_array.tcl`, pictured by `doc/plot_layout.py` from
 
 ## What is not yet met
 
-The items below stand in `signoff/pending`, or are parts of the controller that this revision does not have yet. No release is cut while one of them stands.
+The items below stand in `signoff/pending`. No release is cut while one of them stands.
 
-- The model bench is not in this revision's sign-off configuration, so the model's rows have no CI figure. In its run at commit 075d95b the calibrated INL of the worst die misses 0.5 LSB on sample 2 (0.521 LSB), and the 0.25 LSB stretch goal is missed on both samples.
-- The `agree` bench, which compares the model with the transistors of the same sample on INL at every code, is not in this revision.
-- The controller of this revision has no register port or status register, does not gate the clock of its calibration engine in power-down, samples cal_en without a synchroniser, restarts the pass from slot 0 after an abort rather than the aborted slot, and stores unit errors relative to REF rather than as absolute codes. The register map above is the interface that these parts will have. Its status bit positions, the reset value of control and whether rdata is registered are pending.
-- The controller's testbench against the model's vectors and its reset test in Icarus (`logic_bench`, `logic_reset`) are not built, and neither are the planted fault that moves a figure of the model and the planted fault in the controller.
-- The start delay is 64 clocks. It is meant to be 32 clocks or less, which needs the fine DAC's bias to settle within 1.5 us of a wake, and two attempts have not reached it (`doc/design_notes.rst`, "Fine DAC bias wake").
-- CI took 43.0 minutes and 229.7 CPU-minutes on 8 cores in the CI run of commit 1f64b7a, against 30 minutes and 100 CPU-minutes aimed at.
+- The calibrated INL of the model's worst die of 1000 is 0.528 LSB at ss_n40C_1v62 (sample 1) and 0.515 LSB at tt_025C_1v80 (sample 2), against 0.5 LSB. In the worst states, units already re-trimmed in the running pass sit beside units trimmed in the pass before, each chain within about 2 f of its own target, and the spare's stand-in adds up to 2 f. The 0.25 LSB stretch goal is missed at every corner.
+- `mismatch` does not yet write a trim through the register port before it converts, so its SAR check still compares two cells at the same trim.
+- `tran` and `calibrate` do not yet step across boundary 16k inside slot k for every slot, and `calibrate` has no row on the settled error of those codes.
+- `dac_core` still holds sixteen 0 V sources from which the benches read the cell currents.
+- CI took 59.6 minutes and 302.7 CPU-minutes on 8 cores (clean-clone CI run of commit 010b5fd), against 30 minutes and 100 CPU-minutes aimed at. On a 2-core machine it would take about 151 minutes.
