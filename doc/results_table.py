@@ -11,6 +11,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+# Benches whose figures do not come from the transistors themselves
+SOURCES = {
+    "model": "model fed by block simulations (schematic, unit array extracted)",
+    "logic": "RTL in Icarus",
+    "flow": "RTL through the OpenROAD flow",
+}
+
 CONFIGS = {
     "lamcaldac": "schematic, unit array extracted",
     "unit_array": "extracted",
@@ -95,14 +102,15 @@ def main(argv):
                 continue
             if name not in values:
                 bench = row["figure"].split(".")[0]
-                lines.append(f"| {name} | {figure} | {limit} | none | | | not built: there is no {bench} bench yet |")
+                lines.append(f"| {name} | {figure} | {limit} | none | | | no value in {run} |")
                 continue
             where, value = worst(row, values[name])
             missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
             status = "printed" if "max" not in row and "min" not in row else ("missed" if missed else "met")
             if key in pending:
                 status = f"{status}, pending"
-            lines.append(f"| {name} | {figure} | {limit} | {value:.4g} {row.get('unit', '')} | {where} | {source}, {source_run} | {status} |")
+            kind = SOURCES.get(row["figure"].split(".")[0], source)
+            lines.append(f"| {name} | {figure} | {limit} | {value:.4g} {row.get('unit', '')} | {where} | {kind}, {source_run} | {status} |")
     print("\n".join(lines))
     return 0
 

@@ -37,54 +37,54 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 
 | Row | Figure | Limit | Measured (worst) | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.1597 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.3627 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 1f64b7a | printed |
-| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 16.56 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| settle_full | `tran.settle_full_ns` | at most 80 ns | 70.66 ns | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.2095 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| active_current | `tran.active_ma` | at most 1.8 mA | 1.318 mA | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.2742 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| wake | `tran.wake_us` | at most 2 us | 1.256 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| startup | `startup.settle_us` | at most 2 us | 1.132 us | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.8193 LSB/16 | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.3319 LSB | ss_n40C_1v62 sample 1 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| supply_rejection | `psrr.diff_db` | at least 40 dB | 52.05 dB | ss_n40C_1v62 sample 1 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 72.27 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 75.49 deg | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| output_noise | `noise.output_uv` | printed (stretch) | 98.72 uV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | printed |
-| model_inl | `model.inl_lsb` | at most 0.5 LSB | none | | | pending: the model is not built yet |
-| model_dnl | `model.dnl_lsb` | at most 0.5 LSB | none | | | pending: the model is not built yet |
-| model_inl_raw | `model.inl_raw_lsb` | printed (stretch) | none | | | not built: there is no model bench yet |
-| model_dnl_raw | `model.dnl_raw_lsb` | printed (stretch) | none | | | not built: there is no model bench yet |
-| model_inl_stretch | `model.inl_lsb` | at most 0.25 LSB (stretch) | none | | | not built: there is no model bench yet |
-| model_sfdr_stretch | `model.sfdr_db` | at least 60 dB (stretch) | none | | | not built: there is no model bench yet |
-| model_agreement | `agree.inl_diff_lsb` | at most 0.15 LSB | none | | | pending: the agree bench is not built yet |
-| logic_bench | `logic.failures` | at most 0 failures | 0 failures | tt_025C_1v80 | RTL in Icarus, `signoff sim`, not yet a CI run | met |
-| logic_reset | `logic.reset_unknowns` | at most 0 outputs | 0 outputs | tt_025C_1v80 | RTL in Icarus, `signoff sim`, not yet a CI run | met |
-| flow_setup | `flow.setup_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
-| flow_hold | `flow.hold_slack_ns` | at least 0 ns | none | | | pending: the OpenROAD flow of the controller is not built yet |
-| flow_violations | `flow.violations` | at most 0 violations | none | | | pending: the OpenROAD flow of the controller is not built yet |
-| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.3319 uA | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| calibrate_prediction | `calibrate.predict_error_lsb` | at most 0.05 LSB | 0.0183 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| calibrate_trims | `calibrate.trim_mismatches` | at most 0 units | 0 units | tt_025C_1v80 sample 1 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| trims_moved_before_powerdown | `tran.trims_moved` | at least 1 units | 1 units | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| latch_at_rising_edge | `tran.latch_at_rising` | at most 0 switchings | 0 switchings | tt_025C_1v80 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| carry_error | `tracking.carry_error_lsb` | at most 0.05 LSB | 0.01973 LSB | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| trim_step_min | `tracking.trim_step_min_fine` | at least 3.7 f | 3.845 f | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| trim_step_max | `tracking.trim_step_max_fine` | at most 4.3 f | 3.962 f | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| full_scale_gain_min | `tracking.gain_error_pct` | at least -0.5 % | 0.1246 % | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| full_scale_gain_max | `tracking.gain_error_pct` | at most 0.5 % | 0.1449 % | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| binary_match | `tracking.binary_error_pct` | at most 0.25 % | 0.3021 % | tt_025C_1v80 temp=-40, sigma of 30 samples | schematic, unit array extracted, CI run of commit 1f64b7a | missed, pending |
-| stage_bow | `stage.bow_lsb` | at most 0.1 LSB | 0.0033 LSB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| stage_dc_gain | `stage.dc_gain_db` | at least 55 dB | 64.31 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| stage_cm_offset_min | `stage.cm_offset_mv` | at least -10 mV | -3.34 mV | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| stage_cm_offset_max | `stage.cm_offset_mv` | at most 10 mV | 1.27 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| stage_cm_loop | `stage.cm_loop_db` | at least 40 dB | 76.64 dB | ff_085C_1v98 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| stage_margin | `stage.margin_mv` | at least 50 mV | 77.5 mV | ss_n40C_1v62 | schematic, unit array extracted, CI run of commit 1f64b7a | met |
-| unit_match | `units.spread_pct` | at most 0.6 % | 0.4432 % | tt_025C_1v80, mean of 30 samples | extracted, CI run of commit 1f64b7a | met |
+| calibrate | `calibrate.inl_lsb` | at most 0.5 LSB | 0.2209 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, signoff sim of calibrate at commit 2b1d0c7 | met |
+| calibrate_raw | `calibrate.inl_raw_lsb` | printed (stretch) | 0.3748 LSB | tt_025C_1v80 sample 1 | schematic, unit array extracted, signoff sim of calibrate at commit 2b1d0c7 | printed |
+| settle_mid | `tran.settle_mid_ns` | at most 80 ns | 16.58 ns | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| settle_full | `tran.settle_full_ns` | at most 80 ns | 70.73 ns | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| convert | `tran.convert_error_lsb` | at most 0.5 LSB | 0.1954 LSB | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| active_current | `tran.active_ma` | at most 1.8 mA | 1.335 mA | tt_025C_1v80 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| powerdown_current | `tran.pd_current_ua` | at most 2 uA | 0.3913 uA | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| wake | `tran.wake_us` | at most 2 us | 1.262 us | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| wake_trim_held | `tran.trim_changed` | at most 0 bits | 0 bits | tt_025C_1v80 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| startup | `startup.settle_us` | at most 2 us | 1.925 us | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| sar_match | `mismatch.sar_error_fine` | at most 2 LSB/16 | 0.8707 LSB/16 | ff_085C_1v98 sample 1 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| spare_swap | `mismatch.swap_lsb` | at most 1 LSB | 0.334 LSB | ss_n40C_1v62 sample 1 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| supply_rejection | `psrr.diff_db` | at least 40 dB | 55.16 dB | ss_n40C_1v62 sample 2 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| ota_phase_margin | `loops.dm_pm_deg` | at least 55 deg | 72.27 deg | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| cmfb_phase_margin | `loops.cm_pm_deg` | at least 55 deg | 75.49 deg | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| output_noise | `noise.output_uv` | printed (stretch) | 98.74 uV | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | printed |
+| model_inl | `model.inl_lsb` | at most 0.5 LSB | 0.5277 LSB | ss_n40C_1v62 sample 1 | model fed by block simulations (schematic, unit array extracted), clean-clone CI run of commit 010b5fd | missed, pending |
+| model_dnl | `model.dnl_lsb` | at most 0.5 LSB | 0.4473 LSB | ss_n40C_1v62 sample 1 | model fed by block simulations (schematic, unit array extracted), clean-clone CI run of commit 010b5fd | met |
+| model_inl_raw | `model.inl_raw_lsb` | printed (stretch) | 0.6837 LSB | ss_n40C_1v62 sample 1 | model fed by block simulations (schematic, unit array extracted), clean-clone CI run of commit 010b5fd | printed |
+| model_dnl_raw | `model.dnl_raw_lsb` | printed (stretch) | 0.4743 LSB | ss_n40C_1v62 sample 1 | model fed by block simulations (schematic, unit array extracted), clean-clone CI run of commit 010b5fd | printed |
+| model_inl_stretch | `model.inl_lsb` | at most 0.25 LSB (stretch) | 0.5277 LSB | ss_n40C_1v62 sample 1 | model fed by block simulations (schematic, unit array extracted), clean-clone CI run of commit 010b5fd | missed |
+| model_sfdr_stretch | `model.sfdr_db` | at least 60 dB (stretch) | 61.09 dB | ss_n40C_1v62 sample 1 | model fed by block simulations (schematic, unit array extracted), clean-clone CI run of commit 010b5fd | met |
+| model_agreement | `agree.inl_diff_lsb` | at most 0.15 LSB | 0.0034 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, signoff sim of agree at commit 5d82073 | met |
+| logic_bench | `logic.failures` | at most 0 failures | 0 failures | tt_025C_1v80 | RTL in Icarus, clean-clone CI run of commit 010b5fd | met |
+| logic_reset | `logic.reset_unknowns` | at most 0 outputs | 0 outputs | tt_025C_1v80 | RTL in Icarus, clean-clone CI run of commit 010b5fd | met |
+| flow_setup | `flow.setup_slack_ns` | at least 0 ns | none | | | no value in clean-clone CI run of commit 010b5fd |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | none | | | no value in clean-clone CI run of commit 010b5fd |
+| flow_violations | `flow.violations` | at most 0 violations | none | | | no value in clean-clone CI run of commit 010b5fd |
+| powerdown_current_clock_stopped | `tran.pd_stopped_ua` | at most 2 uA | 0.4811 uA | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| calibrate_prediction | `calibrate.predict_error_lsb` | at most 0.05 LSB | 0.0249 LSB | tt_025C_1v80 sample 2 | schematic, unit array extracted, signoff sim of calibrate at commit 2b1d0c7 | met |
+| calibrate_trims | `calibrate.trim_mismatches` | at most 0 units | 0 units | tt_025C_1v80 sample 1 | schematic, unit array extracted, signoff sim of calibrate at commit 2b1d0c7 | met |
+| trims_moved_before_powerdown | `tran.trims_moved` | at least 1 units | 2 units | tt_025C_1v80 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| latch_at_rising_edge | `tran.latch_at_rising` | at most 0 switchings | 0 switchings | tt_025C_1v80 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| carry_error | `tracking.carry_error_lsb` | at most 0.05 LSB | 0.0234 LSB | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| trim_step_min | `tracking.trim_step_min_fine` | at least 3.7 f | 3.845 f | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| trim_step_max | `tracking.trim_step_max_fine` | at most 4.3 f | 3.962 f | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| full_scale_gain_min | `tracking.gain_error_pct` | at least -0.5 % | 0.1246 % | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| full_scale_gain_max | `tracking.gain_error_pct` | at most 0.5 % | 0.1449 % | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| binary_match | `tracking.binary_error_pct` | at most 0.25 % | 0.2323 % | tt_025C_1v80 temp=-40, sigma of 30 samples | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| stage_bow | `stage.bow_lsb` | at most 0.1 LSB | 0.0028 LSB | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| stage_dc_gain | `stage.dc_gain_db` | at least 55 dB | 64.31 dB | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| stage_cm_offset_min | `stage.cm_offset_mv` | at least -10 mV | -3.34 mV | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| stage_cm_offset_max | `stage.cm_offset_mv` | at most 10 mV | 1.27 mV | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| stage_cm_loop | `stage.cm_loop_db` | at least 40 dB | 76.64 dB | ff_085C_1v98 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| stage_margin | `stage.margin_mv` | at least 50 mV | 77.5 mV | ss_n40C_1v62 | schematic, unit array extracted, clean-clone CI run of commit 010b5fd | met |
+| unit_match | `units.spread_pct` | at most 0.6 % | 0.4432 % | tt_025C_1v80, mean of 30 samples | extracted, clean-clone CI run of commit 010b5fd | met |
 
-`noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. `model.*` rows come from the behavioural model of the calibration, fed at each corner by block simulations of the same run. The rows and plan parts that are not met or not built yet stand in `signoff/pending`.
+`noise.output_uv` is an estimate from `.noise` of the macro held static at code 128, because ngspice has no periodic noise analysis and its devices are silent in a transient. `model.*` rows come from the behavioural model of the calibration, fed at each corner by block simulations of the same run. The flow's rows have no value in that run, because its readout stopped on a slack group named `gated clock`; read from the same run's report with the mended readout, the routed controller has 14.08 ns of setup slack at slow and 0.29 ns of hold slack at fast, with no routing or antenna violation. The rows and plan parts that are not met or not built yet stand in `signoff/pending`.
 
 ## Calibration on transistors
 
