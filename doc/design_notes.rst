@@ -1297,9 +1297,16 @@ Worst die against the row (open)
    units re-trimmed in this pass with units from the last, each chain within
    about 2 f of its own target, and the spare's stand-in adds up to 2 f. The
    exact SAR picks other trims, so the split between residue bound and SAR
-   quantisation compares two chains. Holding a unit's trim unless its error
-   leaves a wider band would stop that limit cycle; it is not tried yet, and
-   the row stands in ``signoff/pending``.
+   quantisation compares two chains. In the clean-clone CI run of commit
+   010b5fd, with the circuits of this revision, the worst die read 0.475 and
+   0.515 LSB at tt, 0.528 and 0.474 LSB at ss and 0.484 and 0.460 LSB at ff
+   (samples 1 and 2). Holding a unit's trim while its error stays within a
+   band was tried in a copy of the model's arithmetic alone, on the block
+   simulations of that run at tt, sample 2: a band of 10 quarter fine units
+   gave 0.475 LSB and one of 12 gave 0.547 LSB, against 0.515 LSB with the
+   controller's rounding, so a band does not clearly help. This is a reading
+   of the model, not a design attempt; the RTL is unchanged, and the row
+   stands in ``signoff/pending``.
 
 Model against transistors
    ``agree`` first swept the analog macro's codes and elements with DC
@@ -1396,7 +1403,10 @@ CPU-minutes and ``calibrate`` from 77 to 71. That run's ``calibrate`` and
 ``flow`` ended in errors that later commits mend (see "A conversion of the
 next pass in calibrate's record" and "Slack groups with spaces in their
 names"), which changes neither's running time. ``agree`` ran with 100 ns
-holds there; it now holds 60 ns.
+holds there; it now holds 60 ns. The clean-clone CI run of commit 393dc0f,
+with both mended and 60 ns holds, took 55.5 minutes and 281.9 CPU-minutes
+(about 141 minutes on 2 cores), with every row met but ``model_inl`` and
+every planted fault caught.
 
 .. list-table::
    :header-rows: 1
@@ -1522,20 +1532,34 @@ gave:
    * - ``startup`` ends at 13 us
      - 14 to 13 us simulated, settling 1.06 to 1.13 us
      - yes
-   * - 32-clock start delay
+   * - 32-clock start delay, first try
      - 3.2 us off ``mismatch``, ``tran`` and ``calibrate``, but slot 0
        converted the spare 8 and 16 codes high at tt (see "Fine DAC bias
        wake")
      - no, waits for the fine DAC bias
+   * - 32-clock start delay with the regulated fine DAC bias
+     - ``mismatch`` 11 to 8.2 us simulated (60 to 43 CPU-minutes),
+       ``calibrate`` 38.2 to 35.6 us (77 to 71); ``tran`` starts its
+       calibration on cal_en, so it is unchanged
+     - yes
+   * - ``agree`` holds of 60 ns in place of 100 ns
+     - 27.6 to 16.6 us simulated, about 12 to 7.5 minutes a run, with the
+       largest difference from the model 0.0026 and 0.0034 LSB against
+       0.0025 and 0.0017
+     - yes
+   * - The model's block decks split, the binary copies at one operating
+       point
+     - the seven DC points that need gmin stepping no longer carry the
+       sixteen binary copies; not timed on its own
+     - yes
    * - Clock edges of 1 ns in place of 0.5 ns
      - 10,280 against 10,206 time points and the same time on 9 us of
        ``mismatch`` at tt
      - no
 
-A 32-clock start delay would take 3.2 us off every ``mismatch``, ``tran``
-and ``calibrate`` run, about 25 CPU-minutes, once the fine DAC's bias wakes
-faster (see "Fine DAC bias wake"). The CI budget stays in
-``signoff/pending`` with these figures.
+What is left to cut is in the whole-macro transients (``calibrate``,
+``tran``, ``mismatch``: 172 of the 303 CPU-minutes) and the flow's routing.
+The CI budget stays in ``signoff/pending`` with these figures.
 
 Dies after the change
    With 180 fewer transistors the two mismatch samples that CI runs are not

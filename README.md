@@ -90,7 +90,7 @@ The table below is written by `doc/results_table.py` from the values of a whole 
 
 One calibration pass on transistors does not always lower the INL, and it should not be expected to. The `calibrate` bench saves the SAR codes of the pass, the trims and every cell's current, and checks them against the calibration arithmetic in `model/calibration.py`. The controller's trims equal the trims that the arithmetic picks from the same codes (row `calibrate_trims`), and the calibrated INL at the 17 segment boundaries equals the INL that the arithmetic predicts from those trims, the cell currents and the measured mean trim step within 0.018 and 0.007 LSB on seeds 1 and 2 (row `calibrate_prediction`, CI run of commit 1f3b92d), and within 0.046 LSB on all ten seeds of `make seeds` (commit 1f3b92d, table in `doc/design_notes.rst`).
 
-Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it, and the binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the pass takes the INL from 0.147 to 0.180 LSB; with the binary segment at exactly 15/16 of the calibrated mean unit the same trims would give 0.106 LSB, because the binary sum sits 0.66% below 15/16 of the mean unit after the pass. On seed 2 it takes 0.130 LSB to 0.238 LSB with the binary segment within 0.04% of its ideal. There the units read 37.9 codes on average against the spare's 40, from which REF is set after reset, so the residue reaches a whole step at unit 14 and that unit's trim moves, and a die that is already near the chain's floor cannot gain. Over the ten seeds the binary sum after the pass ranges from -1.20% to +0.32% of 15/16 of the mean unit; on seed 10 (0.210 to 0.317 LSB) an exact binary segment would give 0.159 LSB. That spread comes from the common replica and its copy (0.60% sigma at tt, -40 C over 30 samples) and is open in the design notes. These figures are from `make seeds` at commit 1f3b92d, whose samples 1 and 2 are the two seeds that CI runs. The bias replica and the twelve-unit binary replica came later and change every sample: in the CI run of commit 1f64b7a the pass takes sample 1 from 0.363 to 0.152 LSB and sample 2 from 0.170 to 0.160 LSB, within 0.010 and 0.018 LSB of the prediction, and the ten-seed record has not been run again.
+Two terms set what one pass can reach. The residue chain leaves every boundary within half a trim step (0.125 LSB) plus the SAR errors carried along it, and the binary segment is not trimmed, so its error against 15/16 of the calibrated unit stays. On seed 1 the pass takes the INL from 0.147 to 0.180 LSB; with the binary segment at exactly 15/16 of the calibrated mean unit the same trims would give 0.106 LSB, because the binary sum sits 0.66% below 15/16 of the mean unit after the pass. On seed 2 it takes 0.130 LSB to 0.238 LSB with the binary segment within 0.04% of its ideal. There the units read 37.9 codes on average against the spare's 40, from which REF is set after reset, so the residue reaches a whole step at unit 14 and that unit's trim moves, and a die that is already near the chain's floor cannot gain. Over the ten seeds the binary sum after the pass ranges from -1.20% to +0.32% of 15/16 of the mean unit; on seed 10 (0.210 to 0.317 LSB) an exact binary segment would give 0.159 LSB. That spread came from the common replica and its copy (0.60% sigma at tt, -40 C over 30 samples); the binary array of attempt 4 in the design notes has since brought the sigma to 0.232%. These figures are from `make seeds` at commit 1f3b92d, whose samples 1 and 2 are the two seeds that CI runs. The bias replica and the twelve-unit binary replica came later and change every sample: in the CI run of commit 1f64b7a the pass takes sample 1 from 0.363 to 0.152 LSB and sample 2 from 0.170 to 0.160 LSB, within 0.010 and 0.018 LSB of the prediction. With the binary array of attempt 4, the fine DAC bias of attempt 3 and the 32-clock start, the pass takes sample 1 from 0.375 to 0.221 LSB and sample 2 from 0.170 to 0.152 LSB, within 0.007 and 0.025 LSB of the prediction (`signoff sim` of `calibrate` at commit 2b1d0c7). The ten-seed record has not been run again.
 
 The arithmetic fed with the currents alone, through a SAR quantiser fitted to the codes, is printed too (`calibrate.codes_from_currents`, `calibrate.trims_from_currents_differ`). Nominal units sit near an error of 2 fine units, where the residue meets a tie every other unit, so one code off moves the residue by a quarter step and flips later ties; `mismatch.sar_error_fine` holds the codes to the currents within two fine units.
 
@@ -147,4 +147,4 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | `make signoff` | The whole sign-off run |
 | `make datasheet RUN=build/signoff RUN_NAME="..."` | The datasheet's results table and plots from a finished run, with no simulation |
 
-`make test` took 59.6 minutes and 303 CPU-minutes on 8 cores in the clean-clone CI run of commit 010b5fd, with the two `calibrate` runs taking about 36 minutes each and the `flow` run 27, so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage`, `tracking` and `agree` in `benches/`, and `units` for the drawn array alone. `model` runs `python3 -m model.bench`, which simulates the unit, binary, fine DAC, comparator and output-stage blocks at its corner and then calibrates 1000 Monte Carlo dies with the controller's arithmetic. `flow` runs `benches/flow.py`, which takes the controller through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration model in `model/`. `doc/datasheet.md` is the user's datasheet. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+`make test` took 55.5 minutes and 282 CPU-minutes on 8 cores in the clean-clone CI run of commit 393dc0f, with the two `calibrate` runs taking about 36 minutes each and the `flow` run 25, so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage`, `tracking` and `agree` in `benches/`, and `units` for the drawn array alone. `model` runs `python3 -m model.bench`, which simulates the unit, binary, fine DAC, comparator and output-stage blocks at its corner and then calibrates 1000 Monte Carlo dies with the controller's arithmetic. `flow` runs `benches/flow.py`, which takes the controller through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration model in `model/`. `doc/datasheet.md` is the user's datasheet. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
