@@ -8,7 +8,6 @@ import time
 import numpy as np
 
 from model import blocks as sim
-from model import calibration as cal
 from model import dies as model
 from model import run
 

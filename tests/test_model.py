@@ -149,6 +149,18 @@ def test_calibration_brings_a_drawn_die_set_within_limits():
     assert np.median(score.inl) < 0.7 * np.median(raw)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: at the design's 0.5% unit sigma the worst of a die's 48 "
+                   "rotation states sits above its raw INL in one state (median 0.32 against 0.26 LSB)")
+def test_calibration_lowers_the_median_die_at_the_design_sigma():
+    print("synthetic statistics at the design's unit sigma: median die after calibration against before")
+    stats = synthetic_statistics()
+    rng = np.random.default_rng(5)
+    dies = model.draw(stats, 200, rng)
+    raw = np.abs(model.endpoint_inl(run.raw_levels(dies, stats))).max(axis=1)
+    score, _ = run.schedule(dies, stats, rng)
+    assert np.median(score.inl) < np.median(raw)
+
+
 def synthetic_statistics():
     """The logic bench's statistics with the design's unit sigma, drift and noise."""
     return dataclasses.replace(vectors.logic_statistics(), main_sigma=0.005, binary_sum_mean=0.001,

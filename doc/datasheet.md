@@ -75,7 +75,7 @@ pd passes through a two-flop synchroniser. When it rises, the controller aborts 
 
 When pd falls, pd_a falls on the fourth rising edge, and the output returns to mid-scale within the wake time in the results table. The outputs' common mode falls from vdda, dips to about 0.64 V and is within 10 mV of vcm 0.93 us after the release, while the differential output stays within 1.1 mV of zero (`tran` at ss_n40C_1v62, code 128, commit b4f32d1). While rst_n is low the macro is powered down whatever pd is, and pd_a falls six rising edges after rst_n rises.
 
-Calibration starts 32 clocks after pd_a falls, after reset and after a wake alike, because the fine DAC's bias takes up to 1.3 us to settle after pd_a falls. No trim, error, REF or residue is written unless pd and cal_en stayed inactive from the start of the slot until two clocks after its last strobe. cal_en low aborts a slot in the same way as pd.
+Calibration starts 32 clocks after pd_a falls, after reset and after a wake alike, because the fine DAC's bias takes up to 1.3 us to settle after pd_a falls (`sar_dev`, schematic, at ss and ff, commit 4228c65). No trim, error, REF or residue is written unless pd and cal_en stayed inactive from the start of the slot until two clocks after its last strobe. cal_en low aborts a slot in the same way as pd.
 
 ## Operating conditions
 
