@@ -475,3 +475,9 @@ not built yet names that part, which stands in ``signoff/pending``.
      - The CPU times and the 2-core estimate in the design notes. The
        estimate is over the 75 minutes aimed at, and the CI budget stands in
        signoff/pending.
+   * - 60
+     - minor
+     - README and datasheet: 2 mV/LSB at every corner, ``tran``'s wake time
+       for every wake, no common-mode swing above vcm.
+     - Scale at tt with the resistor spread; wake statements narrowed.
+     - Their Ports, Pins and wake texts.

@@ -1,6 +1,6 @@
 # lamcaldac
 
-lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for a mixed-signal microcontroller. It runs at 10 MS/s from the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 C) with a full scale of 256 uA from a 16 uA reference, and holds its linearity by background calibration: the fifteen 16 uA unit cells take turns in a current SAR while a spare cell stands in for them at the output, and each unit's two-bit trim is chosen with the residue of the units before it. A folded-cascode fully differential OTA with a class-AB output stage turns the cell currents into 2 mV per LSB across 1 kOhm. Every current that must track a unit is built from one NMOS segment (W = 2 um, L = 4 um). The bias diode is a replica of a unit at its mean trim of 1.5, so a mean-trim unit carries the reference current, and the unit array is drawn by a Magic script as an 8 x 8 common-centroid grid inside a dummy ring.
+lamcaldac is an 8-bit differential current-steering DAC hard macro on SKY130 for a mixed-signal microcontroller. It runs at 10 MS/s from the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 C) with a full scale of 256 uA from a 16 uA reference, and holds its linearity by background calibration: the fifteen 16 uA unit cells take turns in a current SAR while a spare cell stands in for them at the output, and each unit's two-bit trim is chosen with the residue of the units before it. A folded-cascode fully differential OTA with a class-AB output stage turns the cell currents into 2 mV per LSB at tt across 1 kOhm. Every current that must track a unit is built from one NMOS segment (W = 2 um, L = 4 um). The bias diode is a replica of a unit at its mean trim of 1.5, so a mean-trim unit carries the reference current, and the unit array is drawn by a Magic script as an 8 x 8 common-centroid grid inside a dummy ring.
 
 ```
  code[7:0] clk rst_n pd cal_en   addr,wdata,we   rdata
@@ -110,7 +110,7 @@ The arithmetic fed with the currents alone, through a SAR quantiser fitted to th
 | wdata[7:0] | in | Write data, sampled on the rising edge of clk while we is high |
 | we | in | Write enable, sampled on the rising edge of clk |
 | rdata[7:0] | out | The register that addr selected at the previous rising edge (registered, one clock of latency), 0 while reset is held |
-| voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV, about vcm = vdda/2. In power-down both outputs are pulled to vdda. After pd is released their common mode falls from vdda, dips to about 0.64 V and is within 10 mV of vcm 0.93 us after the release, while the differential output stays within 1.1 mV of zero (`tran` at ss_n40C_1v62, code 128, commit b4f32d1) |
+| voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV at tt, about vcm = vdda/2. The feedback resistors are high-po poly, so the voltage per LSB follows their spread over process and temperature, while the current per LSB stays at iref/16. In power-down both outputs are pulled to vdda. After pd is released their common mode falls from vdda, dips to about 0.64 V, then swings back above vcm to near vdda, and is within 10 mV of vcm 0.93 us after the release (`tran` at ss_n40C_1v62, code 128, commit b4f32d1) |
 
 The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. A unit's trim goes to its trim switches without a latch, because it changes only at the end of the unit's own slot, while the unit is still in the cal path. The spare's trim is retimed with d and w, because the spare stays on the output while its stand-in trim changes. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 32 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. A slot that pd, cal_en or the calibration hold aborts runs again from its start when calibration resumes, and everything written before it stays, so frequent aborts still complete passes. While pd_a is high the calibration engine and the cell controls are clock-gated and hold their state, and the cell controls follow code again from the first rising edge after pd_a falls. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
 
