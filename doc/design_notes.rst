@@ -1427,7 +1427,14 @@ names"), which changes neither's running time. ``agree`` ran with 100 ns
 holds there; it now holds 60 ns. The clean-clone CI run of commit 393dc0f,
 with both mended and 60 ns holds, took 55.5 minutes and 281.9 CPU-minutes
 (about 141 minutes on 2 cores), with every row met but ``model_inl`` and
-every planted fault caught.
+every planted fault caught. The clean-clone CI run of commit 8456885, with
+the same circuits, benches and model (its changes since 393dc0f are in
+documents, tests and one unused import), took 46.0 minutes and 241.9
+CPU-minutes (238.8 user, 3.1 system), with the same rows met and missed. That is still over the 30
+minutes and 100 CPU-minutes aimed at, and about 121 minutes on 2 cores, over
+CI's 120. Its two ``calibrate`` runs wrote their folders over about 32
+minutes each and its ``flow`` over about 20, read from the files' times; the
+table below is not remade from it.
 
 .. list-table::
    :header-rows: 1

@@ -110,7 +110,7 @@ The arithmetic fed with the currents alone, through a SAR quantiser fitted to th
 | wdata[7:0] | in | Write data, sampled on the rising edge of clk while we is high |
 | we | in | Write enable, sampled on the rising edge of clk |
 | rdata[7:0] | out | The register that addr selected at the previous rising edge (registered, one clock of latency), 0 while reset is held |
-| voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV at tt, about vcm = vdda/2. The feedback resistors are high-po poly, so the voltage per LSB follows their spread over process and temperature, while the current per LSB stays at iref/16. In power-down both outputs are pulled to vdda. After pd is released their common mode falls from vdda, dips to about 0.64 V, then swings back above vcm to near vdda, and is within 10 mV of vcm 0.93 us after the release (`tran` at ss_n40C_1v62, code 128, commit b4f32d1) |
+| voutp, voutn | out | Differential output, (2 x code - 255) x 1 mV at tt, about vcm = vdda/2. This scale is the design value, 1 uA per LSB through each 1 kOhm feedback resistor at tt; no bench measures the voltage per LSB. The feedback resistors are high-po poly, so the voltage per LSB follows their spread over process and temperature, while the current per LSB stays at iref/16. In power-down both outputs are pulled to vdda. After pd is released their common mode falls from vdda, dips to about 0.64 V, then swings back above vcm to near vdda, and is within 10 mV of vcm 0.93 us after the release (`tran`, schematic with the unit array extracted, at ss_n40C_1v62, code 128, commit b4f32d1) |
 
 The controller registers the decoded and rotated cell controls on the rising edge of clk, and the steer latches pass them to the cells on the next falling edge. Settling is counted from that falling edge. A unit's trim goes to its trim switches without a latch, because it changes only at the end of the unit's own slot, while the unit is still in the cal path. The spare's trim is retimed with d and w, because the spare stays on the output while its stand-in trim changes. pd_a falls six rising edges after rst_n rises, or four after pd falls, and calibration starts 32 clocks later. After reset the controller measures the spare first and sets REF from it. After a wake it keeps its REF, trims and unit errors. A slot that pd, cal_en or the calibration hold aborts runs again from its start when calibration resumes, and everything written before it stays, so frequent aborts still complete passes. While pd_a is high the calibration engine and the cell controls are clock-gated and hold their state, and the cell controls follow code again from the first rising edge after pd_a falls. The controller's outputs change 2 ns or more after the rising clk edge, because the steer latches close up to 1.3 ns after it.
 
@@ -147,4 +147,4 @@ You need the tools of this machine image on your path: `signoff`, ngspice 45, xs
 | `make signoff` | The whole sign-off run |
 | `make datasheet RUN=build/signoff RUN_NAME="..."` | The datasheet's results table and plots from a finished run, with no simulation |
 
-`make test` took 55.5 minutes and 282 CPU-minutes on 8 cores in the clean-clone CI run of commit 393dc0f, with the two `calibrate` runs taking about 36 minutes each and the `flow` run 25, so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage`, `tracking` and `agree` in `benches/`, and `units` for the drawn array alone. `model` runs `python3 -m model.bench`, which simulates the unit, binary, fine DAC, comparator and output-stage blocks at its corner and then calibrates 1000 Monte Carlo dies with the controller's arithmetic. `flow` runs `benches/flow.py`, which takes the controller through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration model in `model/`. `doc/datasheet.md` is the user's datasheet. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.
+`make test` took 46.0 minutes and 242 CPU-minutes on 8 cores in the clean-clone CI run of commit 8456885, with the two `calibrate` runs taking about 32 minutes each and the `flow` run 20, so start it in the background. You also need Magic, Netgen and KLayout for the unit array's layout. The benches are `calibrate`, `tran`, `mismatch`, `startup`, `psrr`, `noise`, `loops`, `stage`, `tracking` and `agree` in `benches/`, and `units` for the drawn array alone. `model` runs `python3 -m model.bench`, which simulates the unit, binary, fine DAC, comparator and output-stage blocks at its corner and then calibrates 1000 Monte Carlo dies with the controller's arithmetic. `flow` runs `benches/flow.py`, which takes the controller through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners. `logic` runs `tb/run_logic.sh`, which writes vectors from the calibration model, runs the controller's testbench `tb/ctrl_tb.sv` in Icarus and prints its failures and the output bits left unknown in reset. `startup` runs on a copy of the macro's top whose reset-high controller drivers follow the ramping supply (`benches/supply_drivers.py`). `benches/measure.py` turns the whole-macro waveforms into figures, and `benches/stimulus.py` writes the control stimuli that they read. Leaf cells are in `xschem/`, the levels above them in `spice/`, the controller in `rtl/`, the layout script in `layout/` and the calibration model in `model/`. `doc/datasheet.md` is the user's datasheet. `doc/unit_array_layout.png` is drawn from the built layout by `doc/plot_layout.py`. `doc/design_review.rst` keeps the review findings and `doc/design_notes.rst` the design failures and simulation costs.

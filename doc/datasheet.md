@@ -24,7 +24,7 @@ After reset the controller measures the spare first and sets REF to the spare's 
 | wdata[7:0] | in | Register write data, sampled on the rising edge of clk |
 | we | in | Register write enable, sampled on the rising edge of clk |
 | rdata[7:0] | out | Register read data at addr |
-| voutp, voutn | out | Differential output about vcm = vdda/2, 2 mV per LSB differential at tt. The feedback resistors are high-po poly, so the voltage per LSB follows their spread over process and temperature, while the current per LSB stays at iref/16. Both outputs are pulled to vdda in power-down. |
+| voutp, voutn | out | Differential output about vcm = vdda/2, 2 mV per LSB differential at tt. This scale is the design value, 1 uA per LSB through each 1 kOhm feedback resistor at tt; no bench measures the voltage per LSB. The feedback resistors are high-po poly, so the voltage per LSB follows their spread over process and temperature, while the current per LSB stays at iref/16. Both outputs are pulled to vdda in power-down. |
 | pass_done | out | High for one clock at the end of every calibration pass |
 
 A unit at its mean trim equals iref within 0.15% at every corner with nominal devices, so full scale is 16 x iref. With mismatch the ratio has 0.54% sigma at tt, -40 C (`tracking`, commit b4f32d1).
@@ -73,7 +73,7 @@ The steer interface's 2 ns is internal to the macro, but you must keep it if you
 
 pd passes through a two-flop synchroniser. When it rises, the controller aborts the running slot, returns the withdrawn unit to the output and asserts the internal power-down pd_a on the fourth rising edge of clk. clk must keep running for those four rising edges and may then stop low. In power-down the bias is off, iref is opened, both outputs are pulled to vdda and the steer latches hold with their clock gated. The trims, stored errors, REF and rotation state are kept.
 
-When pd falls, pd_a falls on the fourth rising edge, and the output returns to mid-scale within the wake time in the results table, which is measured after 2.6 us of power-down with clk running. After power-on with pd held, the nodes that leakage holds in power-down start from 0 V, so the wake is slower, and that case is not in the results table. The outputs' common mode falls from vdda, dips to about 0.64 V, then swings back above vcm to near vdda, and is within 10 mV of vcm 0.93 us after the release (`tran` at ss_n40C_1v62, code 128, commit b4f32d1). While rst_n is low the macro is powered down whatever pd is, and pd_a falls six rising edges after rst_n rises.
+When pd falls, pd_a falls on the fourth rising edge, and the output returns to mid-scale within the wake time in the results table, which is measured after 2.6 us of power-down with clk running. After power-on with pd held, the nodes that leakage holds in power-down start from 0 V, so the wake is slower, and that case is not in the results table. The outputs' common mode falls from vdda, dips to about 0.64 V, then swings back above vcm to near vdda, and is within 10 mV of vcm 0.93 us after the release (`tran`, schematic with the unit array extracted, at ss_n40C_1v62, code 128, commit b4f32d1). While rst_n is low the macro is powered down whatever pd is, and pd_a falls six rising edges after rst_n rises.
 
 Calibration starts 32 clocks after pd_a falls, after reset and after a wake alike, because the fine DAC's bias takes up to 1.3 us to settle after pd_a falls (`sar_dev`, schematic, at ss and ff, commit 4228c65). No trim, error, REF or residue is written unless pd and cal_en stayed inactive from the start of the slot until two clocks after its last strobe. cal_en low aborts a slot in the same way as pd.
 
